@@ -4,9 +4,9 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp_pair shaper_amp discriminator trim_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test clean layout layout-png crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -33,3 +33,25 @@ build/rtl/jonto_cal_cosim.vvp: rtl/jonto_cal.sv rtl/jonto_cal_cosim.sv
 # Own tests of the measurement code
 test:
 	python3 -m pytest -q tests
+
+# Preamplifier pair layout
+# Magic writes rppd without EXTBlock, so extblock.py adds it to the GDS afterwards.
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/preamp_pair.gds
+
+build/layout/preamp_pair.gds: layout/preamp_pair.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp_pair.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; false)
+	@if grep -q 'Error' build/layout/magic.log; then cat build/layout/magic.log; rm -f $@; false; fi
+	@test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Picture of the layout for the documents
+layout-png: build/layout/preamp_pair.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/preamp_pair_layout.png
+
+# Crossing runs, outside CI
+crossings: all layout
+	signoff run crossings/crossings.toml -j 2

@@ -9,22 +9,41 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iib ib vss 20u
 
-* wire, pad and next-stage loads
+* wire and pad
 cwire in vss 60p
 cpad in vss 1p
-cnext_sig out_sig vss 1p
-cnext_dum out_dum vss 1p
 
-* Copy of the cell's RF and CF, used by the probes below. Keep it equal to the schematic.
-.subckt feedback out in vss
+* Next stage: each output drives its shaper stage-1 network into a summing node held at its DC level
+vsum sum vss 0.3
+xload_sig out_sig sum vss stage1_network
+xload_dum out_dum sum vss stage1_network
+cw_sig out_sig vss 30f
+cw_dum out_dum vss 30f
+
+.subckt stage1_network out sum vss
+xr1 out sum vss rppd w=1e-6 l=77.55e-6 b=0 m=1
+xr2 out mid vss rppd w=1e-6 l=36.11e-6 b=0 m=1
+xc1 mid sum cap_cmim w=23.73e-6 l=23.73e-6 m=1
+.ends
+
+* Copies of each loop's own RF and CF, used by the probes below. Keep them equal to the cell's.
+.subckt feedback_sig out in vss
 xrf out in vss rppd w=1e-6 l=95e-6 b=0 m=1
 xcf out in cap_cmim w=25.8e-6 l=25.8e-6 m=1
 .ends
+* The drawn dummy RF is three strips in series, and each strip end adds its contact resistance.
+.subckt feedback_dum out in vss
+xrf1 out rf1 vss rppd w=1e-6 l=90.33e-6 b=0 m=1
+xrf2 rf1 rf2 vss rppd w=1e-6 l=90.33e-6 b=0 m=1
+xrf3 rf2 in vss rppd w=1e-6 l=90.33e-6 b=0 m=1
+xcf out in cap_cmim w=15.3e-6 l=15.3e-6 m=1
+.ends
 
 * Each loop is broken between the follower output and RF-CF, inside the cell. The series source of
-* the probe is emulated by a copy of RF-CF driven at the broken terminal voltage (x..1) and one driven
-* at the real voltage (x..2). Their current difference is drawn from the real nodes, so the circuit sees
-* exactly what a series source would give, and its operating point and loading are untouched.
+* the probe is emulated by a copy of that loop's RF-CF driven at the broken terminal voltage (x..1)
+* and one driven at the real voltage (x..2). Their current difference is drawn from the real nodes,
+* so the circuit sees exactly what a series source would give, and its operating point and loading
+* are untouched.
 
 * signal loop probe
 iz_sig vss out_sig dc 0 ac {iz_sig}
@@ -33,12 +52,12 @@ vz_sig s1v s1o dc 0 ac {vz_sig}
 vm_s1o s1v s1om 0
 es1i s1i vss in vss 1
 vm_s1i s1i s1im 0
-xs1 s1om s1im vss feedback
+xs1 s1om s1im vss feedback_sig
 es2o s2o vss out_sig vss 1
 vm_s2o s2o s2om 0
 es2i s2i vss in vss 1
 vm_s2i s2i s2im 0
-xs2 s2om s2im vss feedback
+xs2 s2om s2im vss feedback_sig
 bs_o out_sig vss i = i(vm_s1o) - i(vm_s2o)
 bs_i in vss i = i(vm_s1i) - i(vm_s2i)
 
@@ -49,12 +68,12 @@ vz_dum d1v d1o dc 0 ac {vz_dum}
 vm_d1o d1v d1om 0
 ed1i d1i vss xdut.in_dum vss 1
 vm_d1i d1i d1im 0
-xd1 d1om d1im vss feedback
+xd1 d1om d1im vss feedback_dum
 ed2o d2o vss out_dum vss 1
 vm_d2o d2o d2om 0
 ed2i d2i vss xdut.in_dum vss 1
 vm_d2i d2i d2im 0
-xd2 d2om d2im vss feedback
+xd2 d2om d2im vss feedback_dum
 bd_o out_dum vss i = i(vm_d1o) - i(vm_d2o)
 bd_i xdut.in_dum vss i = i(vm_d1i) - i(vm_d2i)
 

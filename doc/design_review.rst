@@ -223,3 +223,179 @@ read once more against the specification. It found five faults.
      - low
      - The DAC cell implements one rule, tap 64 - c while ``search`` is high.
      - ``dac.search_shift_mv``
+
+Review of the first channel
+---------------------------
+
+The first channel (commit 9279080) was rebuilt from a clean clone, run as CI runs it, and then
+simulated case by case on the schematic with the project's own cells and benches. Five faults
+were found. Three sat in the preamplifier pair, so they were repaired before the pair was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The dummy did not reject the supply
+     - AC from vdd to the discriminator input gave +7.5 dB at 17.8 MHz at typical and +6.7 to
+       +8.9 dB at the other corners. The dummy loop had three times the signal loop's feedback
+       factor, so it removed only 3.7 dB, and a few mV of ripple fired the discriminator at
+       thr = 3.
+     - high
+     - The dummy's CF and RF are scaled to the signal loop's feedback factor, its level-shift
+       source by the same ratio, and each amplifier has its own bypassed bias.
+     - own bench ``supply``, rows ``supply_rejection``, ``supply_ripple_margin`` and
+       ``supply_ripple_pulses`` at every corner
+   * - 2
+     - Overload gave a second pulse
+     - 1 and 2 pC gave a second time-over-threshold pulse 130 to 250 ns after the first at
+       typical, slow_hot and fast_cold, and the dummy output dipped by 90 mV.
+     - high
+     - Not repaired. With a bias of its own the dummy no longer dips (2.9 mV on the extracted
+       pair), but the second pulse remains. It was traced to the signal preamplifier's recovery
+       after saturation, which the shaper cannot undo. The row stands in ``signoff/pending`` with
+       its four attempts on the design failures page.
+     - own bench ``overload``, rows ``overload_single_pulse`` and ``overload_small_hits`` at
+       every corner
+   * - 3
+     - The amplifiers coupled through their shared bias
+     - The dummy output moved by 3.6 % of the signal output on a slow ion-tail pulse and by 25 %
+       in overload.
+     - medium
+     - Each amplifier has its own vbp, vcp, vrep and vls from one shared diode, each with its own
+       filter and bypass.
+     - own row ``dummy_coupling`` (at most 1 % at 100 fC) at every corner, and
+       ``overload.dummy_excursion_mv``
+   * - 4
+     - A crossing run was void
+     - ``discriminator`` at ff, 1.14 V, 85 C with wcs passives stopped with "Timestep too small"
+       at node iref at 37.7 us.
+     - medium
+     - The hysteresis steering pair took its gates from two inverters in turn, so on each edge of
+       ``tot`` it closed a loop onto a high-impedance node or left both devices off. MK1 now takes
+       its gate from a new inverter on z2, so both gates come from one inverter.
+     - the crossing runs on the Crossings page, and own row ``discriminator_fast_hot`` at
+       fast_cold, 85 C and 1.14 V, which keeps the case in CI (the old circuit passes it too)
+   * - 5
+     - The schematics could not be read
+     - Every leaf cell was a grid of devices joined only by net labels, with no wire.
+     - medium
+     - ``preamp_pair.sch`` is redrawn with wires, signal from left to right, vdd at the top and
+       vss at the bottom, and a size note beside each device. The other four cells are not
+       redrawn yet and stand in ``signoff/pending``.
+     - LVS of the drawn pair against this schematic
+
+The same review read the two following pieces of work against the plan and found three faults
+that concern the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6
+     - Matching the dummy's feedback factor has side effects
+     - With CF near 0.35 pF and RF near 72 kohm, the unscaled level-shift current drops 0.5 V or
+       more across RF and puts the dummy output under the sink's headroom. The dummy's noise then
+       counts fully, and its lower loop gain raises the bias coupling.
+     - high
+     - The dummy's level-shift source is scaled with RF, and the bias is split so that the
+       coupling does not depend on the dummy's loop gain. The noise cost is recorded with the
+       stretch row.
+     - ``preamp_headroom`` and ``preamp_headroom_fast_hot``, ``dummy_coupling``,
+       ``supply_rejection``, ``input_noise`` (stretch)
+   * - 7
+     - The planted circuit fault died with the redraw
+     - Its patch edited the label grid of ``preamp_pair.sch``, and once the pair is drawn the
+       schematic is no longer simulated.
+     - high
+     - The fault ``stage1_resistor_decimal`` now sits in the hand-written shaper, which is
+       neither redrawn nor drawn. It moves the decimal point of one stage-1 input resistor.
+     - the faults check (``spec:sensitivity``)
+   * - 8
+     - The loop bench's copy of RF and CF served both loops
+     - After the dummy's network changed, the copy injected 2.9 times the intended signal into
+       the dummy loop, so ``dummy_pm_deg`` was wrong.
+     - medium
+     - Each loop has its own copy, equal to its drawn network.
+     - ``preamp_loop`` (``dummy_loop_sign``, ``dummy_pm_deg``)
+
+Review of the changed pair plan
+-------------------------------
+
+The changed plan of the pair (the dummy's feedback factor matched, a bias for each amplifier,
+the main devices split in halves for a common centroid) was read once against the product
+specification before it was built. The reader worked cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The MIM corner breaks the feedback-factor match
+     - The two CFs and Cd are cap_cmim of different sides, so their perimeter shares differ and
+       the reader predicted about -4 dB of supply rejection at wcs capacitors.
+     - high
+     - No change. The corner moves the area and perimeter terms of every MIM together, so the
+       ratio shifts only by the difference of their perimeter shares. The row is simulated at the
+       wcs corners.
+     - ``supply_rejection`` at slow_hot and slow_cold (wcs passives), and the crossings with wcs
+       passives
+   * - 2
+     - The dummy lacks the signal input's pad and ESD parasitics
+     - The pad and its protection load ``in`` alone.
+     - medium
+     - The pad is not part of this IP. The benches give ``in`` 1 pF of pad capacitance, and an
+       integration that adds more at the pad must add it to the dummy input too.
+     - ``preamp_loop``, ``supply`` (1 pF pad)
+   * - 3
+     - Cd and the wire return to different grounds
+     - Cd goes to vss inside the cell while the wire's capacitance returns to the detector's
+       ground, so ground noise between the two enters one input only.
+     - medium
+     - An integration note: the detector ground must be tied to vss at the pad.
+     - not simulated
+   * - 4
+     - The current budget did not add up
+     - The plan's text gave the pair's current twice with different figures.
+     - medium
+     - The pair draws 3.19 mA at typical, measured by ``preamp_dc``.
+     - ``preamp_dc.idd_ma``, ``channel.idd_ma``
+   * - 5
+     - Each vbp filter has half the capacitance it had when shared
+     - With M4's gate alone on each filter, the time constant is about 1.6 us.
+     - low
+     - Kept. 1.6 us is still far below the shaper's band, and each filter has 2.4 pF to vdd.
+     - ``noise``, ``supply``
+   * - 6
+     - The dummy level shift is a fitted size, not a copy of units
+     - A 2.66/1 um device does not track the 8/1 um signal device as a 1:3 copy of unit devices
+       would.
+     - low
+     - Kept, so that the drawn rows stay as they are. Its headroom is a row at every corner.
+     - ``preamp_headroom``, ``preamp_headroom_fast_hot``
+   * - 7
+     - The new benches leave cases out
+     - The ripple amplitude, the charge of the coupling bench and the dummy's excursion in
+       overload were not named.
+     - low
+     - ``supply`` uses 10 mV of ripple at the worst frequency, ``coupling`` 100 fC, and
+       ``overload`` prints the dummy's excursion.
+     - ``supply``, ``coupling``, ``overload``

@@ -39,6 +39,70 @@ Loop bench arithmetic
    ngspice has no ``sgn()`` function and its ``cph`` can start a turn off. The loop bench uses a
    comparison for the sign and wraps the phase before it reads the margin.
 
+Dummy did not reject the supply
+   The dummy loop had three times the signal loop's feedback factor (CF over about 21 pF against
+   CF over 62 pF), so vdd reached the two outputs differently and the shaper passed the
+   difference. The worst gain from vdd to the discriminator input was +7.3 dB at 16.5 MHz at
+   typical, and 10 mV of ripple there gave a false pulse at thr = 3. The dummy's CF and RF were
+   scaled to 0.35 pF and 72 kohm with Cd = 16 units (about 21 pF), its level-shift source by the
+   same ratio (2.66/1 um), and each amplifier got its own bypassed bias. ``supply`` then gave
+   -26.6 dB at typical and -10.6 dB at fast_cold on the schematic.
+
+Amplifiers coupled through their bias
+   vbp, vcp, vrep and vls were shared, so the signal amplifier moved the dummy by 5 % of its own
+   excursion at 100 fC and the dummy output dipped by 90 mV in overload. Each amplifier now has
+   its own bias from one diode, with its own RC filter and bypass capacitors. ``coupling`` gives
+   0.21 % at typical on the schematic, and the overload dip is 0.9 mV.
+
+Stiffer cascode bias rejected
+   A larger cascode bias current (MCB 50 um, MCD 100 um) made the cascode gate follow vdd more
+   closely, and the supply rejection at fast_cold fell to -4.85 dB. The 10/0.18 um and 3/1 um
+   sizes stay.
+
+One loop-bench copy for two loops
+   The loop bench emulated both series sources with one copy of the signal RF and CF. Once the
+   dummy's network changed, the dummy probe injected 2.9 times the intended signal. Each loop now
+   has its own copy, equal to its network.
+
+Dummy loop sign read negative on the extracted pair
+   The drawn dummy RF is three rppd strips in series, each with its own contacts, while the loop
+   bench's copy was one 271 um strip. The copy's small resistance error, multiplied by a loop
+   gain of 2400, turned the 1 kHz loop gain to -645 and ``dummy_loop_sign`` to -1 at every corner.
+   The copy is now three 90.33 um strips, and the extracted pair reads +2389 at typical.
+
+Supply coupling of the drawn pair unbalanced
+   The first drawn pair ordered each row's tracks by first use and gave the channel slots in
+   dictionary order. The dummy input then ran beside vls_dum along the level-shift row (12.2 fF)
+   and the signal input beside vdd (18.4 fF), so per unit of CF the dummy input took about three
+   times the signal input's coupling. On the extracted pair ``supply_rejection`` was -11.4 dB at
+   typical and -3.9 dB at fast_cold, which missed the row. Every row now has explicit metal3
+   levels with vss or vdd shields, and the two amplifiers share mirror-image levels. Both
+   channels have the same order, with the inputs outermost beside a grounded shield spine. The
+   n-well is narrowed under the input tracks, and the resistor band and the Cd exits are
+   rearranged. The vdd-following couplings fell to 2.1 fF on ``in`` and 1.5 fF on ``in_dum``.
+
+Input plate did not shield from the n-well
+   A vss metal2 plate under the input tracks of the level-shift row removed only 0.9 of about
+   4 fF to vdd, because the extractor still found the n-well at the plate's edges. The well was
+   narrowed to the level-shift row instead, and the plate was dropped.
+
+Input shields loaded the dummy's feedback factor
+   Close vss shields on both sides of each input track and spine raised ``in_dum`` to vss from
+   124 to 192 fF and ``in`` to vss from 59 to 112 fF. The dummy's feedback factor fell about
+   0.7 % below the signal amplifier's, which cost about 4 dB of supply rejection at typical.
+   Empty levels and an empty channel slot beside the inputs, and a first-row exit for Cd's top
+   plate, brought them back to 142 and 73 fF. The rest comes from Cd's own top-plate edges
+   (84 fF), so the dummy's feedback factor stays about 0.55 % low. Trimming Cd in the schematic
+   would remove it and has not been tried.
+
+Bias gate loads unequal between the amplifiers
+   With the dummy's bias capacitors 130 um higher than the signal amplifier's, vbp_dum carried
+   5.7 fF more to ground than vbp_sig, and supply rejection at slow_hot was -9.7 dB against
+   -14.4 dB on the schematic. The signal column's bias capacitors now sit at the dummy's height,
+   and each M3 and M4 gate stack ends on vdd, so vbp carries 26.36 and 26.43 fF to vss. Slow_hot
+   reached -11.5 dB, and fast_cold moved from -11.5 to -9.3 dB, because the two corners pull in
+   opposite directions on this load. A few fF of asymmetry on vbp moves the figure by several dB.
+
 Trim DAC and discriminator
 --------------------------
 
@@ -52,6 +116,17 @@ DAC span short at slow_hot
 Discriminator bench printed empty figures
    Vectors made after an analysis belong to that analysis's plot and are gone after the next one.
    The figures are now made before the first analysis and filled by index.
+
+Void run at the fast, hot, low-supply crossing
+   ``discriminator`` at ff, 1.14 V, 85 C with wcs passives stopped with "Timestep too small" at
+   37.72 us on a hysteresis ramp, so the run gave no figure. The hysteresis steering pair took its
+   gates from two inverters in turn, MK1 from zb and MK2 from z2. On a rising edge MK1 closed a
+   loop around the first inverter onto z, and on a falling edge both were off for an inverter
+   delay while the sink pulled their common source h from 0.55 V to 0.24 V. Four of 24 runs on two
+   grids at that crossing (70 to 85 C, 1.14 to 1.2 V) stopped at such an edge. MK1 now takes its
+   gate from a new inverter (MI5) on z2, so both gates come from one inverter. h stays above
+   0.55 V, all 24 runs complete, and the hysteresis grows 5 to 8 % at typical. The node named in
+   the message, iref, is the first node of the deck and did not move.
 
 Shaper
 ------
@@ -72,6 +147,51 @@ CMFB tail in triode at slow_cold
    output common mode sits about 12 mV below vcm there. A narrower CMFB pair pushed the error to
    22 mV, so 3 um was kept. Halving the current density of the whole PMOS mirror family (M0, M7,
    M8, M9, M10) is the fix still to try.
+
+Overload recovery (row ``overload_single_pulse``, missed)
+--------------------------------------------------------
+
+0.5, 1 and 2 pC each give a second time-over-threshold pulse 140 to 320 ns after the first, so
+``overload.large_single`` is 0 of 3. Every 5 fC hit 1 us later is detected (``small_hits`` = 3).
+The baseline run was ``signoff sim signoff/jonto.toml overload --corner typical`` on the extracted
+pair: signal excursion 445 mV, dummy excursion 2.9 mV, and the signal output dips 6.7, 15.7 and
+24.1 mV below rest 140 to 215 ns after 0.5, 1 and 2 pC. The attempts below ran at typical with
+1 pC unless they say otherwise, in scratch decks outside the project.
+
+Attempt 1, a bias for each amplifier
+   With its own bias the dummy no longer dips in overload (0.9 mV on the schematic instead of
+   90 mV), but the second pulse stayed at every charge. The shaper output overshoots by 41 mV
+   after its negative lobe, against 9.8 mV for thr = 3.
+
+Attempt 2, a stiffer cascode bias
+   More current in the cascode bias (MCB 100/0.18 um, MCD 30/1 um) cut the preamplifier's own
+   dip from -14 to -0.5 mV, and a larger bypass (4 x 40 um, 9.6 pF) brought the overshoot to
+   11.2 mV at best, still above the threshold. The stiffer bias also made the cascode gate follow
+   vdd and worsened the supply rejection, so it was not kept.
+
+Attempt 3, clamps in the shaper
+   Feedback clamps across shaper stage 1 (and stage 2), biased from ideal sources, cut the
+   stage-1 clip from -896 to -653 mV, but the overshoot stayed at 29 mV.
+
+Attempt 4, the shaper's input common mode
+   At 1 pC the stage-1 summing nodes rose by 187 and 124 mV and the tail node to 0.925 V, but the
+   tail device kept 0.275 V of VDS against a VDSAT of 0.183 V and lost only 6 % of its current.
+   Stage 1 was back at virtual ground 50 ns after the charge, more than 100 ns before the second
+   pulse began, so the input common mode is not the cause. The shaper was then driven by the
+   preamplifier outputs recorded in a 1 pC run. The transistor shaper gave +45.8 mV after the
+   negative lobe, and the same networks with ideal amplifiers gave +42.7 mV (21.7 and 20.7 mV at
+   slow_cold, against 9.3 mV). A shaper that stays linear can remove only that difference of 1
+   to 3 mV, so input common-mode control, tail headroom, a firmer CMFB or a stage-1 clamp cannot
+   meet the row.
+
+Cause and next step
+   The second pulse comes from the signal preamplifier's recovery. After saturation its output
+   dips below rest and returns faster than RF CF, and the pole-zero network reads both as a
+   negative input charge. The shaper load does not change this waveform. Holding the signal
+   cascode gate with an ideal source removed the dip (-1.0 mV) but left 20 to 26 mV at the shaper
+   output, and an ideal clamp on the stage-1 node at 0.85 V left 17.8 mV. The row stays in
+   ``signoff/pending`` until the preamplifier pair keeps its stage 1 out of saturation and its
+   cascode and level-shift bias steady through overload, which needs the pair redrawn.
 
 Calibration
 -----------

@@ -147,7 +147,7 @@ C {lab_pin.sym} 1220 930 0 0 {name=l83 lab=h1}
 C {lab_pin.sym} 1220 900 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l85 lab=z}
-C {lab_pin.sym} 1480 900 0 0 {name=l86 lab=zb}
+C {lab_pin.sym} 1480 900 0 0 {name=l86 lab=z3}
 C {lab_pin.sym} 1520 930 0 0 {name=l87 lab=h}
 C {lab_pin.sym} 1520 900 0 0 {name=l88 lab=vss}
 T {pulls z further down while z is low} 1550 890 0 0 0.2 0.2 {}
@@ -205,3 +205,15 @@ C {lab_pin.sym} 1220 1320 0 0 {name=l121 lab=cmp}
 C {lab_pin.sym} 1180 1350 0 0 {name=l122 lab=z2}
 C {lab_pin.sym} 1220 1380 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1220 1350 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MI5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1480 1200 0 0 {name=l126 lab=z2}
+C {lab_pin.sym} 1520 1230 0 0 {name=l127 lab=z3}
+C {lab_pin.sym} 1520 1200 0 0 {name=l128 lab=vdd}
+T {drives MK1 from z2, so the steering gates are one complementary pair and zb stays lightly loaded} 1550 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1350 0 0 {name=MI5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MI1N} 1550 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1320 0 0 {name=l129 lab=z3}
+C {lab_pin.sym} 1480 1350 0 0 {name=l130 lab=z2}
+C {lab_pin.sym} 1520 1380 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1520 1350 0 0 {name=l132 lab=vss}

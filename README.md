@@ -2,65 +2,98 @@
 
 JONTO is one drift-tube readout channel for IHP SG13G2 at 1.2 V, designed at transistor level.
 It takes 5 to 100 fC of negative charge from a 60 pF wire and gives a time-over-threshold pulse
-(`tot`). A matched dummy preamplifier on an on-chip capacitor makes the chain pseudo-differential,
-and a SystemVerilog state machine trims the discriminator offset at power-up by a
-successive-approximation search on a 6-bit string DAC before it raises `done`.
+(`tot`). A dummy preamplifier on an on-chip capacitor, with the same feedback factor as the
+signal preamplifier, makes the chain pseudo-differential, so supply noise reaches the
+discriminator as common mode. A SystemVerilog state machine trims the discriminator offset at
+power-up by a successive-approximation search on a 6-bit string DAC before it raises `done`. The
+preamplifier pair is drawn in Magic, and every channel bench simulates its extracted layout.
 
 ```
- wire 60 pF     preamp_pair                jonto_shaper (SPICE)                    discriminator
+ wire 60 pF     preamp_pair (drawn)        jonto_shaper (SPICE)                    discriminator
  in ─────────► signal CSP ─ out_sig ─ pole-zero ─ hold ─ stage 1 ══ stage 2 ══► signal pair ─┐
                dummy CSP ── out_dum ─ pole-zero ─ hold ─ (FD, CMFB) (FD, CMFB)              ├─► tot, cmp
-                (Cd = 20 pF)                                         trim_dac ══► DAC pair ──┘    ▲ hyst[1:0]
- iref ─► bias ─► every block                                           ▲ code[5:0], search
+                (Cd = 16 x 1.3 pF)                                   trim_dac ══► DAC pair ──┘    ▲ hyst[1:0]
+               a bias of its own for each CSP                          ▲ code[5:0], search
+ iref ─► bias ─► every block
  clk, rst_n, thr[3:0], hyst_pin[1:0] ─► jonto_cal (SystemVerilog) ─► code[5:0], search, hold, hyst[1:0], done
                                           ▲ cmp
 ```
 
+![Layout of the preamplifier pair](doc/preamp_pair_layout.png)
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/jonto.toml` of commit d89e230 on
-2026-12-23, simulated on the schematic (no block is drawn yet) at the four corners of the
-specification: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V,
--20 C) and slow_cold (ss, 1.14 V, -20 C), with the resistor and capacitor corners following the
-transistors. The worst corner is named in parentheses.
+Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of the tree as committed
+with this page, on 2026-12-23, at the four corners of the specification: typical (tt, 1.2 V,
+27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V,
+-20 C), with the resistor and capacitor corners following the transistors. The preamplifier pair
+is simulated from its extracted layout (capacitance only) and every other block from its
+schematic, in every row. `signoff` marks these rows "on the schematic" because the other blocks
+are not drawn. The worst corner is named in parentheses.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| Sensitivity at the shaper output (`pulse`) | 3 to 5 mV/fC | 3.78 mV/fC | 3.40 mV/fC (slow_hot) |
-| Peaking time (`pulse`) | at most 25 ns | 17.9 ns | 21.1 ns (slow_hot) |
-| Linearity, 5 to 100 fC (`linearity`) | at most 3 % | 0.10 % | 0.61 % (slow_cold) |
+| Sensitivity at the shaper output (`pulse`) | 3 to 5 mV/fC | 3.55 mV/fC | 3.15 mV/fC (slow_hot) |
+| Peaking time (`pulse`) | at most 25 ns | 18.8 ns | 22.2 ns (slow_hot) |
+| Linearity, 5 to 100 fC (`linearity`) | at most 3 % | 0.15 % | 0.90 % (slow_cold) |
 | Six charges, six ordered pulses (`linearity`) | 6 | 6 | typical only |
 | DAC span (`dac`) | at least 80 mV | 87.9 mV | 83.5 mV (slow_hot) |
-| Preamplifier phase margin (`preamp_loop`) | at least 55 deg | 88.6 deg | 88.6 deg (typical) |
-| Dummy preamplifier phase margin (`preamp_loop`) | at least 55 deg | 69.1 deg | 67.7 deg (fast_cold) |
+| Preamplifier phase margin (`preamp_loop`) | at least 55 deg | 92.2 deg | 91.9 deg (fast_cold) |
+| Dummy preamplifier phase margin (`preamp_loop`) | at least 55 deg | 93.4 deg | 92.2 deg (fast_cold) |
 | Shaper differential phase margin (`shaper_loop`) | at least 55 deg | 76.1 deg | 73.8 deg (fast_cold) |
 | Shaper CMFB phase margin (`shaper_loop`) | at least 55 deg | 64.8 deg | 62.0 deg (fast_cold) |
-| Threshold error after calibration, two worst of 30 seeds (`calibration`) | at most 3 mV | 0.82 mV | 1.16 mV (fast_cold) |
+| Threshold error after calibration, two worst of 30 seeds (`calibration`) | at most 3 mV | 0.98 mV | 1.19 mV (fast_cold) |
 | Reset release to `done` (`channel`) | at most 4 us | 2.89 us | 2.89 us (every corner) |
 | 5 fC and 100 fC after `done`, one pulse each (`channel`) | 2 | 2 | 2 (every corner) |
-| Idle supply current (`channel`) | at most 5 mA | 3.99 mA | typical only |
-| Pre-trim offset, 30 seeds (`offset`, reported) | none | 9.43 mV largest | typical only |
-| Input noise, estimated from .noise (`noise`, stretch) | at most 0.6 fC | 0.86 fC | 0.93 fC (slow_hot), missed |
-| Time walk, 5 to 100 fC (`linearity`, stretch) | at most 8 ns | 8.20 ns | 9.72 ns (slow_hot), missed |
+| Idle supply current (`channel`) | at most 5 mA | 4.14 mA | typical only |
+| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | at most -6 dB | -26.9 dB | -9.3 dB (fast_cold) |
+| Margin to thr = 3 under 10 mV of ripple (`supply`) | at least 0 mV | 7.9 mV | 5.3 mV (slow_cold) |
+| False pulses under that ripple (`supply`) | 0 | 0 | 0 (every corner) |
+| Dummy output against signal output at 100 fC (`coupling`) | at most 1 % | 0.33 % | 0.34 % (slow_hot) |
+| 0.5, 1 and 2 pC, one pulse each (`overload`) | 3 | 0 | 0 (every corner), missed |
+| 5 fC 1 us after each large charge (`overload`) | 3 | 3 | 3 (every corner) |
+| Pre-trim offset, 30 seeds (`offset`, reported) | none | 7.60 mV largest | typical only |
+| Input noise, estimated from .noise (`noise`, stretch) | at most 0.6 fC | 1.09 fC | 1.19 fC (slow_hot), missed |
+| Time walk, 5 to 100 fC (`linearity`, stretch) | at most 8 ns | 8.81 ns | 10.58 ns (slow_cold), missed |
 
-The run ended `SIGNOFF OPEN`. Every transistor row holds at every corner. The rows of the
-channel model, the logic testbench and the logic flow are not built yet and stand in
-`signoff/pending`, and so do the two missed stretch rows. The planted fault in
-`tests/faults/` was caught. The run took 46.8 CPU minutes (6.2 minutes on the machine's cores).
+The run ended `SIGNOFF OPEN`. Every transistor row holds at every corner except
+`overload_single_pulse`: each large charge gives a second pulse 140 to 320 ns after the first,
+from the preamplifier's recovery after saturation. That row, the rows of the channel model, the
+logic testbench and the logic flow, and the two missed stretch rows stand in `signoff/pending`.
+The noise rose from 0.86 fC when the dummy was matched to the signal loop, because the dummy's
+noise now reaches the output at full weight. The planted fault `stage1_resistor_decimal` was
+caught. The run took 33 minutes on six cores, beside the crossing run on two more, and its
+simulations took 169 CPU minutes in all.
+
+### The drawn preamplifier pair
+
+`layout/preamp_pair.tcl` draws the pair from the kit's device generators. The input devices,
+cascodes and PMOS sources of the two amplifiers are split in halves and placed in common
+centroid, with dummy fingers at the ends of the input row. Each row's tracks sit on mirrored
+levels with supply shields between them, and the inputs run outermost beside a grounded shield.
+RF, CF and Cd sit beside their amplifier. `signoff run signoff/preamp_pair.toml` on the same
+tree passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
+capacitance extraction, `preamp_loop` at the four corners on the extracted pair (worst margin
+91.9 deg at fast_cold), and the planted layout fault `input_gate_on_dummy` caught by LVS. The
+cell is 464.8 x 422.4 um (196,339 um2).
+
+The crossings of the specification's ranges that the four corners leave out are run outside CI
+with `make crossings`. Their figures are on the Crossing runs page in `doc/`.
 
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with its OSDI models,
-Icarus Verilog 13, Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff`
+Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with pytest, and `signoff`, the project's
+sign-off command. `signoff`
 is a tool that the project needs and does not contain. It runs every bench at the corners of the
 specification and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means
 that the channel is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Run the main job (netlists, logic and the whole sign-off run) with:
+Run the main job (netlists, logic, the layout of the pair and both sign-off runs) with:
 
 ```
-make all && signoff run signoff/jonto.toml
+make all && signoff run signoff/preamp_pair.toml && signoff run signoff/jonto.toml
 ```
 
 Run the tests of the project's own measurement scripts with:
@@ -98,28 +131,31 @@ rounds to the nearest code instead of truncating.
 The `calibration` command runs the `offset` deck for seeds 1 to 30 at its corner, then trims the
 worst (sample 1) or the second worst (sample 2) seed on the same channel netlist with `thr` = 15.
 The trim deck measures its own pre-trim offset during reset, so you can check that both decks
-draw the same chip for a seed. In the run above, at typical, seed 5 gave 9.434 mV in the offset
-deck and 9.370 mV in the trim deck, and seed 4 gave -7.613 mV and -7.579 mV. The `offset` bench
-gave 9.434 mV and 7.613 mV for the same seeds. The largest difference at any corner was 0.088 mV,
-against 1.8 mV between the two worst seeds.
+draw the same chip for a seed. In the run above, at typical, seed 18 gave 7.602 mV in the offset
+deck and 7.633 mV in the trim deck, and seed 19 gave 6.189 mV and 6.230 mV. The `offset` bench
+gave 7.602 mV and 6.189 mV for the same seeds. The largest difference at any corner was
+0.087 mV, against 1.4 mV between the two worst seeds.
 
 ## Project layout
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `preamp_pair`, `shaper_amp`, `discriminator`, `trim_dac`, `bias` |
+| `layout/` | the Magic script that draws `preamp_pair`, and the KLayout step that adds the resistor marker |
 | `spice/` | the hand-written chain (`jonto_shaper.spice`, `jonto_channel.spice`) and the logic wrapper for d_cosim |
 | `rtl/` | calibration logic `jonto_cal.sv` and its d_cosim top level |
 | `benches/` | ngspice testbenches, their post-processing scripts and the `calibration` command |
-| `tools/` | waveform measurements shared by the scripts |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | design review table and design failure notes |
+| `tools/` | waveform measurements shared by the scripts, and the script that draws the layout picture |
+| `signoff/` | sign-off configurations of the channel and of the drawn pair, the locked limits and `pending` |
+| `crossings/` | the configuration of the crossing runs, outside CI |
+| `doc/` | design review, design failures, crossing runs and the layout picture |
 | `tests/` | tests of the measurement code, `cases/` and `faults/` |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
 of the specification that is not built yet: the channel model, the logic testbench and its
-reset test, the OpenROAD flow, the drawn preamplifier pair with its own configuration, the faults
-that come with those parts, the four-channel macro and the SLVS driver. The two stretch rows,
+reset test, the OpenROAD flow, the faults that come with those parts, the four-channel macro,
+the SLVS driver and the wired schematics of the four cells other than the pair. The overload row
+is missed, and its four attempts are recorded on the Design failures page in `doc/`. The two stretch rows,
 `input_noise` and `time_walk`, are printed by every run and gate nothing.
