@@ -63,7 +63,9 @@ logic testbench and the logic flow, and the two missed stretch rows stand in `si
 The noise rose from 0.86 fC when the dummy was matched to the signal loop, because the dummy's
 noise now reaches the output at full weight. The planted fault `stage1_resistor_decimal` was
 caught. The run took 33 minutes on six cores, beside the crossing run on two more, and its
-simulations took 169 CPU minutes in all.
+simulations took 169 CPU minutes in all. The whole `.ci/run` of commit 71d4316 in a fresh clone
+took 28.2 minutes on eight cores and 183 CPU minutes, most of it in the channel benches, because
+the extracted pair is simulated finger by finger (938 transistors against 81 in the schematic).
 
 ### The drawn preamplifier pair
 
