@@ -53,5 +53,5 @@ layout-png: build/layout/preamp_pair.gds
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/preamp_pair_layout.png
 
 # Crossing runs, outside CI
-crossings: all layout
+crossings: all
 	signoff run crossings/crossings.toml -j 2

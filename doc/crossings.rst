@@ -53,14 +53,14 @@ Crossings
 Running the crossings
 ---------------------
 
-Build the netlists, the logic and the layout of the pair, then start the run:
+Start the run with:
 
 .. code-block:: sh
 
-   make all layout
    make crossings
 
-``make crossings`` runs ``signoff run crossings/crossings.toml -j 2``. The run takes about
+It builds the netlists, the logic and the layout of the pair, then runs ``signoff run
+crossings/crossings.toml -j 2``. The run takes about
 25 minutes on two cores, and its last line is the verdict. To repeat one bench at one crossing,
 run for example:
 
@@ -115,7 +115,7 @@ Results
 -------
 
 Every figure below comes from one run of ``signoff run crossings/crossings.toml -j 2`` of the
-tree as committed with this page, on 2026-12-23 (1508 s of simulation). The run ended
+circuits of commit 71d4316, on 2026-12-23 (1508 s of simulation). The run ended
 ``SIGNOFF PASS``, and every row holds at every crossing. The preamplifier rows
 (``preamp_dc``, ``preamp_loop``) come from the extracted pair alone. ``shaper_dc`` and
 ``channel`` simulate the extracted pair with the other blocks from their schematics, and

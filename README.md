@@ -23,8 +23,8 @@ preamplifier pair is drawn in Magic, and every channel bench simulates its extra
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of the tree as committed
-with this page, on 2026-12-23, at the four corners of the specification: typical (tt, 1.2 V,
+Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of the circuits of
+commit 71d4316, on 2026-12-23, at the four corners of the specification: typical (tt, 1.2 V,
 27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V,
 -20 C), with the resistor and capacitor corners following the transistors. The preamplifier pair
 is simulated from its extracted layout (capacitance only) and every other block from its
@@ -73,8 +73,8 @@ the extracted pair is simulated finger by finger (938 transistors against 81 in 
 cascodes and PMOS sources of the two amplifiers are split in halves and placed in common
 centroid, with dummy fingers at the ends of the input row. Each row's tracks sit on mirrored
 levels with supply shields between them, and the inputs run outermost beside a grounded shield.
-RF, CF and Cd sit beside their amplifier. `signoff run signoff/preamp_pair.toml` on the same
-tree passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
+RF, CF and Cd sit beside their amplifier. `signoff run signoff/preamp_pair.toml` in the CI run
+of commit 71d4316 passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
 capacitance extraction, `preamp_loop` at the four corners on the extracted pair (worst margin
 91.9 deg at fast_cold), and the planted layout fault `input_gate_on_dummy` caught by LVS. The
 cell is 464.8 x 422.4 um (196,339 um2).
