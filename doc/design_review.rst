@@ -286,10 +286,11 @@ were found. Three sat in the preamplifier pair, so they were repaired before the
      - The schematics could not be read
      - Every leaf cell was a grid of devices joined only by net labels, with no wire.
      - medium
-     - ``preamp_pair.sch`` is redrawn with wires, signal from left to right, vdd at the top and
-       vss at the bottom, and a size note beside each device. The other four cells are not
-       redrawn yet and stand in ``signoff/pending``.
-     - LVS of the drawn pair against this schematic
+     - ``preamp_pair.sch`` and ``discriminator.sch`` are redrawn with wires, signal from left to
+       right, vdd at the top and vss at the bottom, and a size note beside each device. The other
+       three cells are not redrawn yet and stand in ``signoff/pending``.
+     - LVS of the drawn pair against its schematic; the redrawn discriminator gives the same
+       netlist as before, line for line
 
 The same review read the two following pieces of work against the plan and found three faults
 that concern the pair.

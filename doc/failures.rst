@@ -128,6 +128,12 @@ Void run at the fast, hot, low-supply crossing
    0.55 V, all 24 runs complete, and the hysteresis grows 5 to 8 % at typical. The node named in
    the message, iref, is the first node of the deck and did not move.
 
+Discriminator redraw changed a width
+   The first wired drawing of the discriminator gave MH1 a width of 0.3 um instead of 0.6 um.
+   A comparison of its netlist with the one of the label grid, device line by device line, caught
+   it before the drawing was kept, and the width was corrected. The two netlists are now the same
+   apart from the schematic path comment.
+
 Shaper
 ------
 

@@ -158,6 +158,7 @@ gave 7.602 mV and 6.189 mV for the same seeds. The largest difference at any cor
 `signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
 of the specification that is not built yet: the channel model, the logic testbench and its
 reset test, the OpenROAD flow, the faults that come with those parts, the four-channel macro,
-the SLVS driver and the wired schematics of the four cells other than the pair. The overload row
-is missed, and its four attempts are recorded on the Design failures page in `doc/`. The two stretch rows,
-`input_noise` and `time_walk`, are printed by every run and gate nothing.
+the SLVS driver, the datasheet and the wired schematics of the shaper amplifier, the trim DAC
+and the bias. The overload row is missed, and its four attempts are recorded on the Design
+failures page in `doc/`. The two stretch rows, `input_noise` and `time_walk`, are printed by
+every run and gate nothing.
