@@ -4,9 +4,9 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp_pair shaper_amp discriminator trim_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test clean layout layout-png crossings
+.PHONY: all netlists rtl model test clean layout layout-png crossings records datasheet-plots
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,13 @@ rtl: build/rtl/jonto_cal_cosim.vvp
 
 build/rtl/jonto_cal_cosim.vvp: rtl/jonto_cal.sv rtl/jonto_cal_cosim.sv
 	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Channel model and its pulse testbench
+model: build/model/model_pulse.vvp
+
+build/model/model_pulse.vvp: tb/jonto_model_pulse_tb.sv model/jonto_model.sv
+	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # Own tests of the measurement code
@@ -55,3 +62,12 @@ layout-png: build/layout/preamp_pair.gds
 # Crossing runs, outside CI
 crossings: all
 	signoff run crossings/crossings.toml -j 2
+
+# Model records at every corner, outside CI: linearity from 5 to 100 fC in 1 fC steps
+# and time walk at 2 fC-equivalent, each after a model fit at that corner
+records: all
+	python3 tools/model_records.py --out build/records
+
+# Datasheet plots from the model records and the last whole sign-off run, outside CI
+datasheet-plots:
+	python3 tools/datasheet_plots.py --records build/records --signoff build/signoff/jonto --out doc/figures

@@ -3,82 +3,15 @@
 
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 
 import jonto_measure as measure  # noqa: E402
+from jonto_spice import SimulationError, deck_body, environment, header_for_seed, simulate  # noqa: E402
 
 SEEDS = range(1, 31)
 PARALLEL_RUNS = 4
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-class CalibrationError(Exception):
-    """A simulation that failed or printed no figure."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CalibrationError(f"{name} is not set")
-    return value
-
-
-def deck_body(path, root, values=None):
-    """A deck without its title line, with $ROOT and any other $NAME filled in."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", root)
-    for name, value in (values or {}).items():
-        body = body.replace(f"${name}", f"{value:.6g}")
-    return body
-
-
-def write_spiceinit(folder, root):
-    osdi_folder = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {os.path.join(osdi_folder, name)}" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def simulate(folder, title, header, cells, body, root):
-    """Run one deck in its own folder and return its printed figures."""
-    os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder, root)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"{title}\n{header}\n{cells}\n{body}\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise CalibrationError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small", "can not be reused", "mismatched XSPICE"):
-        if marker in text:
-            raise CalibrationError(f"ngspice reported '{marker}' in {folder}/run.log")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise CalibrationError(f"{folder}/run.log: unreadable figure {line.strip()}") from error
-    return figures
-
-
-def header_for_seed(header, seed):
-    changed, count = re.subn(r"\bseed=\d+", f"seed={seed}", header)
-    if count != 1:
-        raise CalibrationError("the header holds no single seed option")
-    return changed
 
 
 def offset_of_seed(seed, folder, header, cells, body, root):
@@ -86,7 +19,7 @@ def offset_of_seed(seed, folder, header, cells, body, root):
     figures = simulate(os.path.join(folder, f"offset_seed_{seed}"), "JONTO pre-trim offset", header_for_seed(header, seed), cells, body, root)
     for name in ("pretrim_signed_mv", "injection_kohm"):
         if name not in figures:
-            raise CalibrationError(f"the offset deck printed no {name} for seed {seed}")
+            raise SimulationError(f"the offset deck printed no {name} for seed {seed}")
     return figures["pretrim_signed_mv"], figures["injection_kohm"]
 
 
@@ -146,7 +79,7 @@ def main():
     with open(environment("SIGNOFF_NETLIST")) as handle:
         cells = handle.read()
     if sample not in (1, 2):
-        raise CalibrationError(f"sample {sample} is not 1 (worst seed) or 2 (second worst)")
+        raise SimulationError(f"sample {sample} is not 1 (worst seed) or 2 (second worst)")
 
     # Pre-trim offset of every seed at this corner
     offset_body = deck_body(os.path.join(root, "benches", "offset.sp"), root)
@@ -177,6 +110,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CalibrationError, measure.MeasureError, OSError, ValueError) as error:
+    except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         sys.exit(1)

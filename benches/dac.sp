@@ -81,6 +81,38 @@ let vcm_ratio = vcm_v / vdd_v
 print full_low_mv full_high_mv
 print span_mv step_mv search_shift_mv zero_mv
 print centre_ratio vcm_ratio
+
+* Solve every code with search low for the transfer curve
+* Keep the results in the constant plot, because every op opens a new plot that would hide them.
+setplot const
+let transfer = vector(64)
+let number = 0
+alter vbs dc = 0
+while number < 64
+  let bit = number - 2 * floor(number / 2)
+  alter vb0 dc = $&bit
+  let bit = floor(number / 2) - 2 * floor(number / 4)
+  alter vb1 dc = $&bit
+  let bit = floor(number / 4) - 2 * floor(number / 8)
+  alter vb2 dc = $&bit
+  let bit = floor(number / 8) - 2 * floor(number / 16)
+  alter vb3 dc = $&bit
+  let bit = floor(number / 16) - 2 * floor(number / 32)
+  alter vb4 dc = $&bit
+  let bit = floor(number / 32)
+  alter vb5 dc = $&bit
+  op
+  let transfer[number] = 1000 * (v(dacp) - v(dacn))
+  let number = number + 1
+end
+
+* Write code and output in mV
+setplot new
+let code = vector(64)
+let dac_mv = transfer
+set wr_singlescale
+set wr_vecnames
+wrdata dac.dat dac_mv
 .endc
 
 .end

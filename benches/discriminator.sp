@@ -140,6 +140,8 @@ let hysteresis1_mv = hysteresis_mv[1]
 let hysteresis2_mv = hysteresis_mv[2]
 let hysteresis3_mv = hysteresis_mv[3]
 let centre0_mv = centre_mv[0]
+let centre1_mv = centre_mv[1]
+let centre2_mv = centre_mv[2]
 let centre3_mv = centre_mv[3]
 
 * Figures
@@ -155,6 +157,8 @@ echo "hysteresis1_mv = $&hysteresis1_mv"
 echo "hysteresis2_mv = $&hysteresis2_mv"
 echo "hysteresis3_mv = $&hysteresis3_mv"
 echo "centre0_mv = $&centre0_mv"
+echo "centre1_mv = $&centre1_mv"
+echo "centre2_mv = $&centre2_mv"
 echo "centre3_mv = $&centre3_mv"
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"

@@ -42,7 +42,7 @@ let low = coarse - 60n
 let high = coarse + 60n
 set sweep_low = "$&low"
 set sweep_high = "$&high"
-dc iinj $&low $&high 2n
+dc iinj $&low $&high 4n
 let vd = v(xchan.shp) - v(xchan.shn)
 let level = v(cmp) / v(vdd)
 meas dc vd_flip find vd when level=0.5 cross=1

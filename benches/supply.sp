@@ -48,6 +48,11 @@ meas ac sig_psr_db max sig_db from=1meg to=100meg
 meas ac dum_psr_db max dum_db from=1meg to=100meg
 meas ac disc_10meg_db find disc_db at=10meg
 
+* Write the gain curve
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat disc_db
+
 let fworst_mhz = psr_freq/1e6
 echo supply_rejection_db = $&psr_db
 echo supply_worst_mhz = $&fworst_mhz

@@ -73,8 +73,10 @@ First review of the plan
        and an unknown reaches a trim bit and the DAC switches.
      - medium
      - The ``cmp`` bridge has one threshold at vdd/2 and both synchroniser flops are reset.
-     - ``channel`` and ``calibration`` (bridge and reset); the logic bench case that drives an
-       unknown on ``cmp`` is not built yet and is listed in ``signoff/pending``
+     - ``channel`` and ``calibration`` (bridge and reset); the ``logic`` cases
+       ``cmp_unknown_at_decision``, ``cmp_unknown_between_decisions`` and
+       ``cmp_unknown_whole_search`` (trim and every output known at every cycle), and
+       ``logic.reset_unknowns`` (reset with every input at X, Z and known levels)
    * - 8
      - The synchroniser used up the search wait
      - A bit set on edge 0 and read after two flops on edge 3 leaves the comparator 50 ns to
@@ -286,14 +288,15 @@ were found. Three sat in the preamplifier pair, so they were repaired before the
      - The schematics could not be read
      - Every leaf cell was a grid of devices joined only by net labels, with no wire.
      - medium
-     - ``preamp_pair.sch`` and ``discriminator.sch`` are redrawn with wires, signal from left to
-       right, vdd at the top and vss at the bottom, and a size note beside each device. The other
-       three cells are not redrawn yet and stand in ``signoff/pending``.
-     - LVS of the drawn pair against its schematic; the redrawn discriminator gives the same
-       netlist as before, line for line
+     - Every leaf cell is redrawn with wires, signal from left to right, vdd at the top and vss
+       at the bottom, and a size note beside each device. The trim DAC's string and switch trees
+       are vector instances on buses.
+     - LVS of the drawn pair against its schematic; the redrawn discriminator, bias and shaper
+       amplifier give the same netlist as before, line for line, and the trim DAC the same devices,
+       nets and order under new instance names (netgen: circuits match uniquely)
 
-The same review read the two following pieces of work against the plan and found three faults
-that concern the pair.
+The same review read the two following pieces of work against the plan and found five faults,
+three that concern the pair and two that concern the channel model.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +334,29 @@ that concern the pair.
      - medium
      - Each loop has its own copy, equal to its drawn network.
      - ``preamp_loop`` (``dummy_loop_sign``, ``dummy_pm_deg``)
+   * - 9
+     - The model fault can't fail the model's agreement
+     - The model bench refits the model from the netlist under test, so a circuit slip moves the
+       model and the transistors alike and ``model_agreement`` still passes.
+     - medium
+     - An own row holds the model's own sensitivity to 3 to 5 mV/fC at every corner, and the
+       fault ``stage2_feedback_cap_copied`` (C5 given the size of C2 in the hand-written shaper)
+       is aimed at it. With the fault the model gives 1.33 mV/fC at typical and agrees with the
+       transistors within 0.4 %.
+     - the faults check (``spec:model_sensitivity``)
+   * - 10
+     - The model can't drive the logic bench or the linearity record
+     - Without ``hold`` and the search shift, a hit during the search corrupts the model's trim and
+       a logic slip that ties ``search`` low passes. A linear model prints 0 % linearity error.
+     - medium
+     - The model cuts the stage-1 network while ``hold`` is high, steps the stage-1 level on
+       reconnection and shifts the DAC by ``search_shift_mv`` while ``search`` is high. The logic
+       bench computes the expected codes from the rounding rule. A cubic output term is fitted at
+       each corner from a 100 fC pulse against a 20 fC one on the same netlist, as a ratio, so a
+       small-signal error does not turn into a large-signal term.
+     - ``logic`` case ``hit_during_search`` (without the cut it ends on code 48 against 37) and the
+       per-cycle ``search`` checks with 16 random offsets (``search`` tied low gives 381
+       failures, tried on a copy); the linearity record of ``make records``
 
 Review of the changed pair plan
 -------------------------------

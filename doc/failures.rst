@@ -208,3 +208,86 @@ Trim deck lost its logic after a DC sweep
    and ``done`` never rose. The trim deck is now a single transient. A triangle of injected current
    during reset finds the flip point from both sides, so the comparator delay cancels, and the
    calibration command treats the simulator's reuse message as a failed run.
+
+Channel model
+-------------
+
+Two real poles per block missed slow_cold by 3.7 %
+   The first fit gave each block a numerator and two real poles. The shaper stages' poles came out
+   complex (Q of 0.60 to 0.68 from the amplifiers' own dynamics), so each stage now has a pole
+   pair with its T and Q. The preamplifier's fit then missed its transimpedance by 5 to 6 % of
+   its peak, and the model's sensitivity was 3.7 % high at slow_cold (3.29 against 3.17 mV/fC).
+   The loop splits the RF-CF pole into a pair with a zero, so the preamplifier now has one zero,
+   a real rise pole and a pole pair. Its fit error fell to 0.5 to 0.7 %, and the agreement to
+   1.5 % or better at every corner.
+
+Stage-2 fit caught on a wrong solution
+   With the planted fault ``stage2_feedback_cap_copied`` the iterated fit of stage 2 settled on a
+   pole pair near 240 MHz and a 100 % error, and the model bench stopped on the sign check instead of
+   printing a figure. Points above 100 MHz, where the amplifiers add phase that the stage's form
+   lacks, led it there. The fit now stops at 100 MHz and the bench fails outright on any fit
+   error above 20 %. The faulted stage then fits to 6.7 %, and the model's own sensitivity falls
+   to 1.33 mV/fC.
+
+Calibration logic bench
+-----------------------
+
+``$isunknown`` in Icarus 13
+   The first logic testbench passed ``!$isunknown(...)`` straight to a checking task, and Icarus 13
+   gave a wrong value there. Every known output was reported unknown (737 failures on the
+   unchanged logic). Both testbenches now reduce with XOR and compare with 1'bx.
+
+Testbench races
+   The first testbench changed ``hyst_pin`` and ``thr`` at the falling edge where its monitor
+   samples, and it took the search result one cycle before bit 0 was decided. Both gave false
+   failures. Stimulus now changes 5 ns after the falling edge, and the trim is read once the
+   release state begins.
+
+A missing search shift that the code sweep alone misses
+   With the offset at the centre of a code's interval, a search without the shift lands exactly
+   on its decision point, and the model keeps its previous comparator state, so the sweep of all
+   64 codes does not catch a ``search`` tied low. The per-cycle checks of ``search`` and the 16
+   random offsets do (381 failures with ``search`` tied low, tried on a copy).
+
+Calibration logic flow
+----------------------
+
+Pin beside a rail via stack
+   With the pins free to go on any edge, ``clk`` landed on the left edge at the height of a row
+   rail. The rail runs out to the ring there and climbs to it through a via stack. The detailed
+   router took 19 iterations and 68 s to clear the one Metal3 spacing error between the two. The
+   inputs now go on the bottom edge and the outputs on the top edge. Routing is then clean after
+   three iterations in 16 s, and the whole flow takes 60 s instead of 102 s.
+
+Synthesis clock period of zero
+   The platform reads the clock period from an SDC line ``set clk_period`` or from a number after
+   ``-period``. The SDC first named the variable differently, so ABC ran with ``-D 0``. The
+   variable is now ``clk_period`` and ABC gets 50000 ps. The routed figures did not change.
+
+Per-corner slack commands
+   The OpenSTA in this OpenROAD rejects ``-corner`` (STA-0562), and its ``report_worst_slack``
+   has no per-corner option. The final report adds a short script that takes the worst slack at
+   each corner from ``find_timing_paths -scenes``. Its figures match those of a separate session
+   with the final database and SPEF loaded.
+
+Datasheet benches
+-----------------
+
+Trim DAC sweep lost between operating points
+   A first try at the full-code sweep created its result vectors after an analysis. Each op opens
+   a plot of its own, so the next point could not see them and the loop stopped after one code. A
+   later try wrote the results with wr_singlescale and ngspice refused, because vectors in the
+   constant plot have no common scale. The deck now keeps the results in the constant plot and
+   copies them into a new plot whose first vector, the code, becomes the scale for wrdata.
+
+Schematics
+----------
+
+Schematic redraws changed the device and port order
+   The first wired drawing of the shaper amplifier listed M13 to M16 after the Miller and sense
+   devices. The first one of the trim DAC listed the top string before the bottom string and put
+   ``dacp`` and ``dacn`` first in the port list, which would have connected the cell wrongly in
+   every bench. Devices, sizes and connections were otherwise unchanged. A comparison of each
+   netlist with the one of its label grid, device line by device line, caught both before the
+   drawings were kept, and the old order was restored. The order matters because mismatch is
+   drawn per instance in netlist order, so a new order gives another chip for the same seed.

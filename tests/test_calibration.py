@@ -138,7 +138,7 @@ def test_seed_is_replaced_once():
 
 
 def test_header_without_seed_fails():
-    with pytest.raises(calibration.CalibrationError):
+    with pytest.raises(calibration.SimulationError):
         calibration.header_for_seed(".option method=gear\n", 3)
 
 

@@ -1,0 +1,72 @@
+"""JONTO ngspice runs for command benches"""
+
+import os
+import re
+import subprocess
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class SimulationError(Exception):
+    """A simulation that failed or printed no figure."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def deck_body(path, root, values=None):
+    """A deck without its title line, with $ROOT and any other $NAME filled in."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", root)
+    for name, value in (values or {}).items():
+        body = body.replace(f"${name}", f"{value:.6g}")
+    return body
+
+
+def write_spiceinit(folder, root):
+    osdi_folder = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(osdi_folder, name)}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(folder, title, header, cells, body, root):
+    """Run one deck in its own folder and return its printed figures."""
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder, root)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n{header}\n{cells}\n{body}\n")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode})")
+    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small", "can not be reused", "mismatched XSPICE"):
+        if marker in text:
+            raise SimulationError(f"ngspice reported '{marker}' in {folder}/run.log")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"{folder}/run.log: unreadable figure {line.strip()}") from error
+    return figures
+
+
+def header_for_seed(header, seed):
+    changed, count = re.subn(r"\bseed=\d+", f"seed={seed}", header)
+    if count != 1:
+        raise SimulationError("the header holds no single seed option")
+    return changed
