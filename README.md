@@ -6,7 +6,9 @@ It takes 5 to 100 fC of negative charge from a 60 pF wire and gives a time-over-
 signal preamplifier, makes the chain pseudo-differential, so supply noise reaches the
 discriminator as common mode. A SystemVerilog state machine trims the discriminator offset at
 power-up by a successive-approximation search on a 6-bit string DAC before it raises `done`. The
-preamplifier pair is drawn in Magic, and every channel bench simulates its extracted layout.
+preamplifier pair is drawn in Magic, and every channel bench simulates its extracted layout. A
+real-number SystemVerilog model of the channel, fitted at each corner from block simulations,
+carries the records that are too long for CI, and the datasheet is `doc/datasheet.rst`.
 
 ```
  wire 60 pF     preamp_pair (drawn)        jonto_shaper (SPICE)                    discriminator
@@ -23,49 +25,58 @@ preamplifier pair is drawn in Magic, and every channel bench simulates its extra
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of the circuits of
-commit 71d4316, on 2026-12-23, at the four corners of the specification: typical (tt, 1.2 V,
-27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V,
--20 C), with the resistor and capacitor corners following the transistors. The preamplifier pair
-is simulated from its extracted layout (capacitance only) and every other block from its
-schematic, in every row. `signoff` marks these rows "on the schematic" because the other blocks
-are not drawn. The worst corner is named in parentheses.
+Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of commit 637a17d, on
+2026-12-23, at the four corners of the specification: typical (tt, 1.2 V, 27 C), slow_hot (ss,
+1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C), with the
+resistor and capacitor corners following the transistors. In the Source column, "extracted pair"
+means transistors with the preamplifier pair from its extracted layout (capacitance only) and
+every other block from its schematic, "schematic" a block bench without the pair, "model" the
+channel model fitted at that corner in the same run, and "Icarus" and "OpenROAD" the logic's own
+tools. `signoff` marks the transistor rows "on the schematic" because the other blocks are not
+drawn. The worst corner is named in parentheses. The datasheet in `doc/` gives every corner.
 
-| Row | Limit | Typical | Worst corner |
-|---|---|---|---|
-| Sensitivity at the shaper output (`pulse`) | 3 to 5 mV/fC | 3.55 mV/fC | 3.15 mV/fC (slow_hot) |
-| Peaking time (`pulse`) | at most 25 ns | 18.8 ns | 22.2 ns (slow_hot) |
-| Linearity, 5 to 100 fC (`linearity`) | at most 3 % | 0.15 % | 0.90 % (slow_cold) |
-| Six charges, six ordered pulses (`linearity`) | 6 | 6 | typical only |
-| DAC span (`dac`) | at least 80 mV | 87.9 mV | 83.5 mV (slow_hot) |
-| Preamplifier phase margin (`preamp_loop`) | at least 55 deg | 92.2 deg | 91.9 deg (fast_cold) |
-| Dummy preamplifier phase margin (`preamp_loop`) | at least 55 deg | 93.4 deg | 92.2 deg (fast_cold) |
-| Shaper differential phase margin (`shaper_loop`) | at least 55 deg | 76.1 deg | 73.8 deg (fast_cold) |
-| Shaper CMFB phase margin (`shaper_loop`) | at least 55 deg | 64.8 deg | 62.0 deg (fast_cold) |
-| Threshold error after calibration, two worst of 30 seeds (`calibration`) | at most 3 mV | 0.98 mV | 1.19 mV (fast_cold) |
-| Reset release to `done` (`channel`) | at most 4 us | 2.89 us | 2.89 us (every corner) |
-| 5 fC and 100 fC after `done`, one pulse each (`channel`) | 2 | 2 | 2 (every corner) |
-| Idle supply current (`channel`) | at most 5 mA | 4.14 mA | typical only |
-| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | at most -6 dB | -26.9 dB | -9.3 dB (fast_cold) |
-| Margin to thr = 3 under 10 mV of ripple (`supply`) | at least 0 mV | 7.9 mV | 5.3 mV (slow_cold) |
-| False pulses under that ripple (`supply`) | 0 | 0 | 0 (every corner) |
-| Dummy output against signal output at 100 fC (`coupling`) | at most 1 % | 0.33 % | 0.34 % (slow_hot) |
-| 0.5, 1 and 2 pC, one pulse each (`overload`) | 3 | 0 | 0 (every corner), missed |
-| 5 fC 1 us after each large charge (`overload`) | 3 | 3 | 3 (every corner) |
-| Pre-trim offset, 30 seeds (`offset`, reported) | none | 7.60 mV largest | typical only |
-| Input noise, estimated from .noise (`noise`, stretch) | at most 0.6 fC | 1.09 fC | 1.19 fC (slow_hot), missed |
-| Time walk, 5 to 100 fC (`linearity`, stretch) | at most 8 ns | 8.81 ns | 10.58 ns (slow_cold), missed |
+| Row | Source | Limit | Typical | Worst corner |
+|---|---|---|---|---|
+| Sensitivity at the shaper output (`pulse`) | extracted pair | 3 to 5 mV/fC | 3.55 mV/fC | 3.15 mV/fC (slow_hot) |
+| Peaking time (`pulse`) | extracted pair | at most 25 ns | 18.8 ns | 22.2 ns (slow_hot) |
+| Linearity, 5 to 100 fC (`linearity`) | extracted pair | at most 3 % | 0.15 % | 0.90 % (slow_cold) |
+| Six charges, six ordered pulses (`linearity`) | extracted pair | 6 | 6 | typical only |
+| DAC span (`dac`) | schematic | at least 80 mV | 87.9 mV | 83.5 mV (slow_hot) |
+| Preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 92.2 deg | 91.9 deg (fast_cold) |
+| Dummy preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 93.4 deg | 92.2 deg (fast_cold) |
+| Shaper differential phase margin (`shaper_loop`) | schematic | at least 55 deg | 76.1 deg | 73.8 deg (fast_cold) |
+| Shaper CMFB phase margin (`shaper_loop`) | schematic | at least 55 deg | 64.8 deg | 62.0 deg (fast_cold) |
+| Threshold error after calibration, two worst of 30 seeds (`calibration`) | extracted pair | at most 3 mV | 0.98 mV | 1.19 mV (fast_cold) |
+| Reset release to `done` (`channel`) | extracted pair | at most 4 us | 2.89 us | 2.89 us (every corner) |
+| 5 fC and 100 fC after `done`, one pulse each (`channel`) | extracted pair | 2 | 2 | 2 (every corner) |
+| Idle supply current (`channel`) | extracted pair | at most 5 mA | 4.14 mA | typical only |
+| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | extracted pair | at most -6 dB | -26.9 dB | -9.3 dB (fast_cold) |
+| Margin to thr = 3 under 10 mV of ripple (`supply`) | extracted pair | at least 0 mV | 7.9 mV | 5.3 mV (slow_cold) |
+| False pulses under that ripple (`supply`) | extracted pair | 0 | 0 | 0 (every corner) |
+| Dummy output against signal output at 100 fC (`coupling`) | extracted pair | at most 1 % | 0.33 % | 0.34 % (slow_hot) |
+| 0.5, 1 and 2 pC, one pulse each (`overload`) | extracted pair | 3 | 0 | 0 (every corner), missed |
+| 5 fC 1 us after each large charge (`overload`) | extracted pair | 3 | 3 | 3 (every corner) |
+| Model sensitivity against the transistors (`model`) | model and extracted pair | at most 5 % | 1.47 % | 1.52 % (fast_cold) |
+| Model sensitivity, own row (`model`) | model | 3 to 5 mV/fC | 3.50 mV/fC | 3.11 mV/fC (slow_hot) |
+| Failed checks and cases of the logic testbench (`logic`) | Icarus | 0, at least 64 | 0, 93 | no corner |
+| Unknown outputs after reset (`logic`) | Icarus | 0 | 0 | no corner |
+| Setup and hold slack at slow and fast, 5 % derate (`flow`) | OpenROAD | at least 0 ns | 8.84 ns, 0.093 ns | no corner |
+| Detailed-route violations (`flow`) | OpenROAD | 0 | 0 | no corner |
+| Pre-trim offset, 30 seeds (`offset`, reported) | extracted pair | none | 7.70 mV largest | typical only |
+| Input noise, estimated from .noise (`noise`, stretch) | extracted pair | at most 0.6 fC | 1.09 fC | 1.19 fC (slow_hot), missed |
+| Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.81 ns | 10.58 ns (slow_cold), missed |
 
-The run ended `SIGNOFF OPEN`. Every transistor row holds at every corner except
-`overload_single_pulse`: each large charge gives a second pulse 140 to 320 ns after the first,
-from the preamplifier's recovery after saturation. That row, the rows of the channel model, the
-logic testbench and the logic flow, and the two missed stretch rows stand in `signoff/pending`.
-The noise rose from 0.86 fC when the dummy was matched to the signal loop, because the dummy's
-noise now reaches the output at full weight. The planted fault `stage1_resistor_decimal` was
-caught. The run took 33 minutes on six cores, beside the crossing run on two more, and its
-simulations took 169 CPU minutes in all. The whole `.ci/run` of commit 71d4316 in a fresh clone
-took 28.2 minutes on eight cores and 183 CPU minutes, most of it in the channel benches, because
-the extracted pair is simulated finger by finger (938 transistors against 81 in the schematic).
+The run ended `SIGNOFF OPEN`. Every row holds at every corner except `overload_single_pulse`:
+each large charge gives a second pulse 140 to 320 ns after the first, from the preamplifier's
+recovery after saturation. That row and the two missed stretch rows stand in `signoff/pending`.
+The three planted faults were caught: `stage1_resistor_decimal` by `sensitivity`,
+`stage2_feedback_cap_copied` by `model_sensitivity` and `code_saturation_off_by_one` by
+`logic_failures`. The run took 37 minutes on six cores while `make records` ran beside it.
+
+`make records` of the same commit gave the model's linearity from 5 to 100 fC in 1 fC steps
+(0.25 % at typical, 1.59 % at slow_cold) and its time walk at a 2 fC-equivalent threshold
+(8.20 ns at typical, 9.70 ns at slow_hot, so the stretch limit of 8 ns is missed there too). The
+datasheet has every corner.
 
 ### The drawn preamplifier pair
 
@@ -85,26 +96,44 @@ with `make crossings`. Their figures are on the Crossing runs page in `doc/`.
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with its OSDI models,
-Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with pytest, and `signoff`, the project's
-sign-off command. `signoff`
-is a tool that the project needs and does not contain. It runs every bench at the corners of the
-specification and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means
-that the channel is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+Icarus Verilog 13, Magic, Netgen, KLayout, Yosys with its built-in slang front end,
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, Python 3 with pytest and
+numpy (matplotlib only for the datasheet plots), and `signoff`, the project's sign-off command.
+`signoff` is a tool that the project needs and does not contain. It runs every bench at the
+corners of the specification and judges each figure. Its last line is the verdict, and only
+`SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
-Run the main job (netlists, logic, the layout of the pair and both sign-off runs) with:
+Run the main job (netlists, logic, model, the layout of the pair and both sign-off runs) with:
 
 ```
 make all && signoff run signoff/preamp_pair.toml && signoff run signoff/jonto.toml
 ```
 
-Run the tests of the project's own measurement scripts with:
+Run the tests of the project's own measurement, fit and model code with:
 
 ```
 make test
 ```
 
-`.ci/run` does both from a clean build and prints `signoff/pending` at the end.
+`.ci/run` does both from a clean build and prints `signoff/pending` at the end. Two longer jobs
+stay outside CI: `make records` fits the model at each corner and runs its linearity and walk
+records, and `make datasheet-plots` draws the datasheet's plots from those records and the last
+`signoff run signoff/jonto.toml`.
+
+### Channel model, logic and flow
+
+`model/jonto_model.sv` is a real-number model of the channel for Icarus. The `model` bench fits
+it at each corner from block decks on the same channel netlist (the transfer function of each
+block in place, the DAC, the discriminator's trip points and delay) and from a 20 fC and a
+100 fC transistor pulse, and prints the model's sensitivity error against the transistors. The
+`logic` bench runs `jonto_cal` around the model in Icarus, one case or more for every trim code,
+and a reset test that fails on any unknown output. `flow/run.sh` takes `jonto_cal` through Yosys
+and the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on sg13g2_stdcell, times it at the slow
+and fast corners with a 5 % derate, and reads the slack and the router's violation count from
+the flow's own reports. The stock flow's `make lvs` fails as installed, so it is left out, and
+the routed logic has no LVS. The flow times `rst_n` as an input from the clock's domain, because
+the logic does not synchronise its release.
 
 ## Ports
 
@@ -128,15 +157,17 @@ waits 16 cycles, then decides one trim bit every 5 cycles from the synchronised 
 output, most significant bit first. It then closes the hold switches, loads trim + `thr`
 (saturated at 63), waits 12 cycles for the shaper to recover and raises `done`, 58 cycles
 (2.9 us) after the release. `search` moves the DAC's second tap one segment up, so the search
-rounds to the nearest code instead of truncating.
+rounds to the nearest code instead of truncating. `tot` toggles during power-up and the search,
+so count its pulses only while `done` is high.
 
 The `calibration` command runs the `offset` deck for seeds 1 to 30 at its corner, then trims the
 worst (sample 1) or the second worst (sample 2) seed on the same channel netlist with `thr` = 15.
 The trim deck measures its own pre-trim offset during reset, so you can check that both decks
-draw the same chip for a seed. In the run above, at typical, seed 18 gave 7.602 mV in the offset
-deck and 7.633 mV in the trim deck, and seed 19 gave 6.189 mV and 6.230 mV. The `offset` bench
-gave 7.602 mV and 6.189 mV for the same seeds. The largest difference at any corner was
-0.087 mV, against 1.4 mV between the two worst seeds.
+draw the same chip for a seed. In the run above, at typical, seed 18 gave 7.703 mV in the offset
+deck and 7.633 mV in the trim deck, and seed 19 gave 6.088 mV and 6.230 mV. The `offset` bench
+gave 7.703 mV and 6.088 mV for the same seeds. The offset deck finds the flip in 4 nA steps of
+the injected current, so its offsets come in steps of about 0.41 mV. The largest difference
+between the two decks at any corner was 0.153 mV, against 1.6 mV between the two worst seeds.
 
 ## Project layout
 
@@ -146,19 +177,19 @@ gave 7.602 mV and 6.189 mV for the same seeds. The largest difference at any cor
 | `layout/` | the Magic script that draws `preamp_pair`, and the KLayout step that adds the resistor marker |
 | `spice/` | the hand-written chain (`jonto_shaper.spice`, `jonto_channel.spice`) and the logic wrapper for d_cosim |
 | `rtl/` | calibration logic `jonto_cal.sv` and its d_cosim top level |
-| `benches/` | ngspice testbenches, their post-processing scripts and the `calibration` command |
-| `tools/` | waveform measurements shared by the scripts, and the script that draws the layout picture |
+| `model/` | the real-number channel model |
+| `tb/` | the logic testbench, its reset test and the model's pulse testbench |
+| `flow/` | the OpenROAD flow of the calibration logic: configuration, constraints and the script |
+| `benches/` | ngspice testbenches, their post-processing scripts and the `calibration`, `model` and `logic` commands |
+| `tools/` | waveform measurements and model fits shared by the scripts, the model records and the plot scripts |
 | `signoff/` | sign-off configurations of the channel and of the drawn pair, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `doc/` | design review, design failures, crossing runs and the layout picture |
-| `tests/` | tests of the measurement code, `cases/` and `faults/` |
+| `doc/` | datasheet, design review, design failures, crossing runs, plots and the layout picture |
+| `tests/` | tests of the measurement, fit and model code, `cases/` and `faults/` |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
-of the specification that is not built yet: the channel model, the logic testbench and its
-reset test, the OpenROAD flow, the faults that come with those parts, the four-channel macro,
-the SLVS driver, the datasheet and the wired schematics of the shaper amplifier, the trim DAC
-and the bias. The overload row is missed, and its four attempts are recorded on the Design
-failures page in `doc/`. The two stretch rows, `input_noise` and `time_walk`, are printed by
-every run and gate nothing.
+of the specification that is not built yet: the four-channel macro and its SLVS driver. The
+overload row is missed, and its four attempts are recorded on the Design failures page in `doc/`.
+The two stretch rows, `input_noise` and `time_walk`, are printed by every run and gate nothing.
