@@ -18,19 +18,19 @@ ctoth toth 0 1p
 .control
 save v(vdd) v(xrun.xshaper.suma) v(xhold.xshaper.suma) v(xrun.xshaper.xa1.tail) v(xhold.xshaper.xa1.tail)
 save v(xrun.xshaper.xa1.x2) v(xhold.xshaper.xa1.x2) v(xrun.shp) v(xrun.shn) v(xhold.shp) v(xhold.shn)
-* Settle the wires through RF, then read the levels
-tran 20n 8u
-let last = length(time) - 1
+* DC levels: an 8 us transient from this point moved no level in the sixth digit at fast_cold,
+* and took 350 s there against 13 s for the operating point
+op
 
 * Summing node and input-pair headroom of stage 1
-let sum_run = v(xrun.xshaper.suma)[last]
-let sum_hold = v(xhold.xshaper.suma)[last]
-let tail_run = v(vdd)[last] - v(xrun.xshaper.xa1.tail)[last]
-let tail_hold = v(vdd)[last] - v(xhold.xshaper.xa1.tail)[last]
-let pair_run = v(xrun.xshaper.xa1.tail)[last] - v(xrun.xshaper.xa1.x2)[last]
-let pair_hold = v(xhold.xshaper.xa1.tail)[last] - v(xhold.xshaper.xa1.x2)[last]
-let out_run = 0.5 * (v(xrun.shp)[last] + v(xrun.shn)[last])
-let out_hold = 0.5 * (v(xhold.shp)[last] + v(xhold.shn)[last])
+let sum_run = v(xrun.xshaper.suma)
+let sum_hold = v(xhold.xshaper.suma)
+let tail_run = v(vdd) - v(xrun.xshaper.xa1.tail)
+let tail_hold = v(vdd) - v(xhold.xshaper.xa1.tail)
+let pair_run = v(xrun.xshaper.xa1.tail) - v(xrun.xshaper.xa1.x2)
+let pair_hold = v(xhold.xshaper.xa1.tail) - v(xhold.xshaper.xa1.x2)
+let out_run = 0.5 * (v(xrun.shp) + v(xrun.shn))
+let out_hold = 0.5 * (v(xhold.shp) + v(xhold.shn))
 echo "sum_run_v = $&sum_run"
 echo "sum_hold_v = $&sum_hold"
 echo "tail_vsd_run_v = $&tail_run"

@@ -154,6 +154,18 @@ CMFB tail in triode at slow_cold
    22 mV, so 3 um was kept. Halving the current density of the whole PMOS mirror family (M0, M7,
    M8, M9, M10) is the fix still to try.
 
+Shaper level bench slow at fast_cold
+   In the CI run of commit fea4786, ``shaper_dc`` took 561 s at fast_cold against 29 to 38 s at
+   the other corners, and it ended the spec check last, which put CI at 2031 s, beyond its 30
+   minutes. The deck ran an 8 us transient of two channels at rest to settle the wires. With
+   ``option acct``, a 1 us stretch of it took 21 Newton iterations per time point at fast_cold
+   (2714 for 130 points) against 8 at typical (610 for 73), so the two channels at rest, one of
+   them in hold, converge slowly in a transient at that corner. Deciding the two discriminators
+   with code 40 did not help: the whole 8 us ran 354 s alone. The transient moved no level from
+   its starting operating point in the sixth digit, so the deck now reads the levels from an
+   ``op``: the same eight figures at fast_cold in 29 s for the whole bench
+   (``signoff sim signoff/jonto.toml shaper_dc --corner fast_cold``).
+
 Overload recovery (row ``overload_single_pulse``, missed)
 --------------------------------------------------------
 
