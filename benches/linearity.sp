@@ -40,7 +40,9 @@ ctot tot 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(xchan.shp) v(xchan.shn) v(tot) i(vmeas)
-tran 0.25n 3.1u
+* Steps of at most 0.5 ns: against 0.25 ns they moved the walk by 0.08 ns and the linearity by
+* 0.013 points at typical, and the run took 124 s there instead of 228 s
+tran 0.25n 3.1u 0 0.5n
 let vdiff = v(xchan.shp) - v(xchan.shn)
 let tot = v(tot)
 let iin = i(vmeas)

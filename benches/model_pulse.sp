@@ -33,7 +33,9 @@ ctot tot 0 1p
 
 .control
 save v(xchan.shp) v(xchan.shn)
-tran 0.2n 850n
+* Steps of at most 0.5 ns: against 0.2 ns the sensitivity moved by 0.04 % and the peaking time
+* by 0.16 ns at typical, and the run took 59 s there instead of 129 s
+tran 0.2n 850n 0 0.5n
 let vd = v(xchan.shp) - v(xchan.shn)
 meas tran base find vd at=99n
 meas tran top max vd from=100n to=300n

@@ -29,26 +29,23 @@ iinj s2n s2p dc 0
 ctot tot 0 1p
 
 .control
+* Direct Newton never reached this channel's operating point in the runs tried, and gmin
+* stepping does; skipping the direct try gave the same figures 10 % sooner.
+option noopiter
 save v(xchan.shp) v(xchan.shn) v(cmp) v(vdd)
 
-* Find the flip roughly, then finely, sweeping up through the threshold
-dc iinj -1.5u 1.5u 100n
+* One sweep up through the threshold in 4 nA steps. The range, about 30 mV either side, holds
+* the flips of seeds 1 to 30 at every corner (8.3 mV at most); a flip outside it leaves vd_flip
+* unmeasured and the deck fails. A second, finer sweep would cost a second operating point, the
+* larger part of this deck's time.
+dc iinj -300n 300n 4n
 let vd = v(xchan.shp) - v(xchan.shn)
 let level = v(cmp) / v(vdd)
 meas dc vd_rest find vd at=0
-meas dc coarse when level=0.5 cross=1
-set rest_v = "$&vd_rest"
-let low = coarse - 60n
-let high = coarse + 60n
-set sweep_low = "$&low"
-set sweep_high = "$&high"
-dc iinj $&low $&high 4n
-let vd = v(xchan.shp) - v(xchan.shn)
-let level = v(cmp) / v(vdd)
 meas dc vd_flip find vd when level=0.5 cross=1
-let pretrim_signed = (($rest_v) - vd_flip) * 1e3
+let pretrim_signed = (vd_rest - vd_flip) * 1e3
 let pretrim = abs(pretrim_signed)
-let injection = (vd[length(vd) - 1] - vd[0]) / ((($sweep_high) - ($sweep_low)) * 1e3)
+let injection = (vd[length(vd) - 1] - vd[0]) / (600n * 1e3)
 echo "pretrim_signed_mv = $&pretrim_signed"
 echo "injection_kohm = $&injection"
 echo "pretrim_mv = $&pretrim"

@@ -41,7 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tot) i(vmeas) v(xchan.out_sig) v(xchan.out_dum)
-tran 0.5n 4.7u
+* Steps of at most 2 ns: against 0.5 ns the counts did not change and the excursions moved by
+* 0.05 % at typical, and the run took 82 s there instead of 247 s
+tran 0.5n 4.7u 0 2n
 let tot = v(tot)
 let iin = i(vmeas)
 let out_sig = v(xchan.out_sig)

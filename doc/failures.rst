@@ -292,6 +292,38 @@ Trim DAC sweep lost between operating points
    constant plot have no common scale. The deck now keeps the results in the constant plot and
    copies them into a new plot whose first vector, the code, becomes the scale for wrdata.
 
+CI time
+-------
+
+CI beyond its 30 minutes
+   The CI run of commit a37d25a, with the shaper level bench already fixed, took 1965 s, of
+   which the spec check took 1703 s: every core was busy, so the time follows the total
+   simulation work. The largest parts were the calibration, whose two samples at each corner
+   each run the offset deck for 30 seeds before their trim, the linearity and overload decks,
+   and the model's pulse deck, which the model fault runs again. Four cuts followed, each
+   compared with the deck before it at one corner:
+
+   - ``offset``: one sweep from -300 to 300 nA in 4 nA steps instead of a coarse and a fine
+     sweep, and no direct Newton try. Each sweep starts from an operating point, which took
+     535 of the deck's 1242 Newton iterations for seed 1 at typical, and direct Newton never
+     converged before gmin stepping. The flips of seeds 1 to 30 lay within 8.3 mV at every
+     corner in the run of a37d25a, and the range holds about 30 mV either side. The offsets
+     keep their 4 nA steps, but the grid moved: the largest at typical is 7.50 mV against
+     7.70 mV (``signoff sim signoff/jonto.toml offset --corner typical``, 87 s on four cores).
+     ``calibration`` at slow_cold trimmed the same seeds with the same threshold errors,
+     0.9011 and 0.8235 mV.
+   - ``linearity``: steps of at most 0.5 ns instead of 0.25 ns. At typical the walk moved from
+     8.809 to 8.885 ns and the linearity from 0.150 to 0.137 %, and at slow_cold from 10.58 to
+     10.63 ns and 0.9008 to 0.9003 %; the run at typical took 124 s instead of 228 s.
+   - ``overload``: steps of at most 2 ns instead of 0.5 ns. The counts did not change, the
+     excursions moved from 441.5 to 441.7 mV and 1.843 to 1.844 mV at typical, and the run
+     took 82 s instead of 247 s.
+   - ``model_pulse``: steps of at most 0.5 ns instead of 0.2 ns. The transistor sensitivity
+     moved from 3.5527 to 3.5542 mV/fC and its peaking time from 18.78 to 18.94 ns at typical,
+     and the pulse deck took 59 s instead of 129 s.
+
+   Times are of single runs beside other runs on this machine, so they compare roughly.
+
 Schematics
 ----------
 
