@@ -167,7 +167,7 @@ Shaper level bench slow at fast_cold
    (``signoff sim signoff/jonto.toml shaper_dc --corner fast_cold``).
 
 Overload recovery (row ``overload_single_pulse``, missed)
---------------------------------------------------------
+---------------------------------------------------------
 
 0.5, 1 and 2 pC each give a second time-over-threshold pulse 140 to 320 ns after the first, so
 ``overload.large_single`` is 0 of 3. Every 5 fC hit 1 us later is detected (``small_hits`` = 3).
@@ -322,7 +322,17 @@ CI beyond its 30 minutes
      moved from 3.5527 to 3.5542 mV/fC and its peaking time from 18.78 to 18.94 ns at typical,
      and the pulse deck took 59 s instead of 129 s.
 
-   Times are of single runs beside other runs on this machine, so they compare roughly.
+   Times are of single runs beside other runs on this machine, so they compare roughly. The CI
+   run of commit 8e11e3b, with the four cuts, took 1752 s (spec check 1500 s, faults 180 s),
+   within the 30 minutes by 48 s.
+
+   A fifth cut was tried and dropped: bench clock edges of 5 ns instead of 1 ns in the trim and
+   channel decks, since 88 % of the trim deck's time points came after the clock started (about
+   100 in each 0.5 us before it and 1,100 after). The trim deck of seed 18 at typical ran 270 s
+   instead of 315 s, with the same pre-trim reading and 0.2 uV more threshold error, but the channel deck at slow_cold stopped with
+   "time reversal in Icarus Shim VPI": the logic's co-simulation had run ahead of a time point
+   that ngspice then rejected (``signoff sim signoff/jonto.toml channel --corner slow_cold``).
+   The 1 ns edges stay.
 
 Schematics
 ----------
