@@ -38,14 +38,15 @@ save v(xchan.shp) v(xchan.shn) v(cmp) v(vdd)
 * the flips of seeds 1 to 30 at every corner (8.3 mV at most); a flip outside it leaves vd_flip
 * unmeasured and the deck fails. A second, finer sweep would cost a second operating point, the
 * larger part of this deck's time.
-dc iinj -300n 300n 4n
+let half = 300n
+dc iinj -$&half $&half 4n
 let vd = v(xchan.shp) - v(xchan.shn)
 let level = v(cmp) / v(vdd)
 meas dc vd_rest find vd at=0
 meas dc vd_flip find vd when level=0.5 cross=1
 let pretrim_signed = (vd_rest - vd_flip) * 1e3
 let pretrim = abs(pretrim_signed)
-let injection = (vd[length(vd) - 1] - vd[0]) / (600n * 1e3)
+let injection = (vd[length(vd) - 1] - vd[0]) / (2 * half * 1e3)
 echo "pretrim_signed_mv = $&pretrim_signed"
 echo "injection_kohm = $&injection"
 echo "pretrim_mv = $&pretrim"

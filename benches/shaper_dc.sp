@@ -6,20 +6,16 @@ JONTO shaper stage-1 levels in run and in hold
 xrun inr irefr totr cmpr 0 0 0 0 0 vdd 0 0 0 0 s2pr s2nr vdd 0 jonto_channel
 xhold inh irefh toth cmph 0 0 0 0 0 vdd vdd vdd 0 0 s2ph s2nh vdd 0 jonto_channel
 
-* Supply, references and wires
+* Supply and references; the wire and output loads are open at DC and left out
 vsup vdd 0 {vdd}
 irefr vdd irefr 20u
 irefh vdd irefh 20u
-cwirer inr 0 60p
-cwireh inh 0 60p
-ctotr totr 0 1p
-ctoth toth 0 1p
 
 .control
 save v(vdd) v(xrun.xshaper.suma) v(xhold.xshaper.suma) v(xrun.xshaper.xa1.tail) v(xhold.xshaper.xa1.tail)
 save v(xrun.xshaper.xa1.x2) v(xhold.xshaper.xa1.x2) v(xrun.shp) v(xrun.shn) v(xhold.shp) v(xhold.shn)
 * DC levels: an 8 us transient from this point moved no level in the sixth digit at fast_cold,
-* and took 350 s there against 13 s for the operating point
+* where it took 561 s in CI against 13 s for the operating point alone
 op
 
 * Summing node and input-pair headroom of stage 1

@@ -329,10 +329,10 @@ CI beyond its 30 minutes
    A fifth cut was tried and dropped: bench clock edges of 5 ns instead of 1 ns in the trim and
    channel decks, since 88 % of the trim deck's time points came after the clock started (about
    100 in each 0.5 us before it and 1,100 after). The trim deck of seed 18 at typical ran 270 s
-   instead of 315 s, with the same pre-trim reading and 0.2 uV more threshold error, but the channel deck at slow_cold stopped with
-   "time reversal in Icarus Shim VPI": the logic's co-simulation had run ahead of a time point
-   that ngspice then rejected (``signoff sim signoff/jonto.toml channel --corner slow_cold``).
-   The 1 ns edges stay.
+   instead of 315 s, with the same pre-trim reading and 0.2 uV more threshold error, but the
+   channel deck at slow_cold stopped with "time reversal in Icarus Shim VPI": the logic's
+   co-simulation had run ahead of a time point that ngspice then rejected
+   (``signoff sim signoff/jonto.toml channel --corner slow_cold``). The 1 ns edges stay.
 
 Schematics
 ----------
