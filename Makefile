@@ -4,9 +4,9 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp_pair shaper_amp discriminator trim_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl model test clean layout layout-png crossings records datasheet-plots
+.PHONY: all netlists rtl model test clean layout merged layout-png crossings records datasheet-plots
 
-all: netlists rtl model layout
+all: netlists rtl model layout merged
 
 netlists: $(NETLISTS)
 
@@ -54,6 +54,18 @@ build/layout/preamp_pair.gds: layout/preamp_pair.tcl layout/extblock.py
 	@if grep -q 'Error' build/layout/magic.log; then cat build/layout/magic.log; rm -f $@; false; fi
 	@test -s $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Preamplifier pair with equal parallel fingers merged
+# signoff extract passes a configured extracted netlist through as it is, so it reads
+# a copy of the pair's configuration without that key to get Magic's own netlist.
+merged: build/merged/preamp_pair.spice
+
+build/merged/preamp_pair.spice: build/layout/preamp_pair.gds build/xschem/preamp_pair.spice signoff/preamp_pair.toml tools/merge_fingers.py
+	@mkdir -p build/merged
+	rm -f $@
+	sed '/^extracted = /d' signoff/preamp_pair.toml > build/merged/magic.toml
+	signoff extract build/merged/magic.toml preamp_pair --to build/merged/magic --out build/merged/log
+	python3 tools/merge_fingers.py build/merged/magic/preamp_pair.spice $@
 
 # Picture of the layout for the documents
 layout-png: build/layout/preamp_pair.gds
