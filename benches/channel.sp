@@ -5,7 +5,7 @@ JONTO whole channel with calibration logic
 .model jonto_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jonto_cal_cosim.vvp"]
 
 * Channel under test and its logic
-xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 jonto_channel
+xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 0 vdd 0 jonto_channel
 xlogic clk rst_n cmp thr0 thr1 thr2 thr3 hyst_pin0 hyst_pin1 t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 done vdd 0 jonto_logic
 
 * Supply ramp and reference

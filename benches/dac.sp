@@ -30,7 +30,7 @@ rts ds search 2k
 
 * DAC loaded by the discriminator, chain input at rest
 xdac t0 t1 t2 t3 t4 t5 search dacp dacn vdd 0 trim_dac
-xdisc vcm vcm dacp dacn 0 0 tot cmp ib_disc vdd 0 discriminator
+xdisc vcm vcm dacp dacn 0 0 tot cmp ib_disc vdd 0 vdd 0 discriminator
 cdacp dacp 0 10f
 cdacn dacn 0 10f
 ctot tot 0 1p

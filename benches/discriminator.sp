@@ -34,7 +34,7 @@ rh0 h0 hyst0 2k
 rh1 h1 hyst1 2k
 
 * Discriminator on its own supply meter
-xdisc inp inn dacp dacn hyst0 hyst1 tot cmp ib_disc vdd_disc 0 discriminator
+xdisc inp inn dacp dacn hyst0 hyst1 tot cmp ib_disc vdd_disc 0 vdd_disc 0 discriminator
 vmeter vdd vdd_disc 0
 ctot tot 0 1p
 ccmp cmp 0 5f

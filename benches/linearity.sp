@@ -3,7 +3,7 @@ JONTO linearity, hit order and walk from 5 to 100 fC
 .include spice/jonto_channel.spice
 
 * Channel under test
-xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 jonto_channel
+xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 0 vdd 0 jonto_channel
 
 * Supply and reference
 vsup vdd 0 {vdd}

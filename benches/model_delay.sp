@@ -22,7 +22,7 @@ cdacp dacp 0 10f
 cdacn dacn 0 10f
 
 * Discriminator with hysteresis 0
-xdisc inp inn dacp dacn 0 0 tot cmp ib_disc vdd 0 discriminator
+xdisc inp inn dacp dacn 0 0 tot cmp ib_disc vdd 0 vdd 0 discriminator
 ctot tot 0 1p
 ccmp cmp 0 5f
 

@@ -3,8 +3,8 @@ JONTO shaper stage-1 levels in run and in hold
 .include spice/jonto_channel.spice
 
 * Two channels at rest, one in run and one in hold
-xrun inr irefr totr cmpr 0 0 0 0 0 vdd 0 0 0 0 s2pr s2nr vdd 0 jonto_channel
-xhold inh irefh toth cmph 0 0 0 0 0 vdd vdd vdd 0 0 s2ph s2nh vdd 0 jonto_channel
+xrun inr irefr totr cmpr 0 0 0 0 0 vdd 0 0 0 0 s2pr s2nr vdd 0 0 vdd 0 jonto_channel
+xhold inh irefh toth cmph 0 0 0 0 0 vdd vdd vdd 0 0 s2ph s2nh vdd 0 0 vdd 0 jonto_channel
 
 * Supply and references; the wire and output loads are open at DC and left out
 vsup vdd 0 {vdd}

@@ -3,7 +3,7 @@ JONTO supply rejection to the discriminator input
 .include spice/jonto_channel.spice
 
 * Channel under test
-xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 jonto_channel
+xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 0 vdd 0 jonto_channel
 
 * Supply with AC and ripple, and reference
 .param ripple=10m fripple=20meg

@@ -45,6 +45,8 @@ T {unit sink, about
 2 mV of hysteresis} 2540 580 0 0 0.25 0.25 {}
 T {double sink} 2960 580 0 0 0.25 0.25 {}
 T {Output inverters} 3480 -120 0 0 0.5 0.5 {}
+T {tot and cmp drivers on vddd and vssd,
+so their edges stay off the analog returns} 4640 -110 0 0 0.25 0.25 {}
 T {first inverter,
 small load on z} 3640 260 0 0 0.25 0.25 {}
 T {minimum NMOS of
@@ -163,8 +165,10 @@ N 5120 640 5120 480 {}
 N 4360 400 4480 400 {}
 N 4760 400 4880 400 {}
 N 5160 400 5280 400 {}
-N -40 0 5160 0 {}
-N -40 800 5160 800 {}
+N -40 0 4360 0 {}
+N 4600 0 5160 0 {}
+N -40 800 4360 800 {}
+N 4600 800 5160 800 {}
 C {ipin.sym} 400 300 0 0 {name=p1 lab=inp}
 C {ipin.sym} 1000 300 0 1 {name=p2 lab=inn}
 C {ipin.sym} 1360 300 0 0 {name=p3 lab=dacp}
@@ -176,6 +180,8 @@ C {opin.sym} 4880 400 0 0 {name=p8 lab=cmp}
 C {iopin.sym} 100 200 0 1 {name=p9 lab=ib}
 C {iopin.sym} -40 0 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -40 800 0 1 {name=p11 lab=vss}
+C {iopin.sym} 4600 0 0 1 {name=p12 lab=vddd}
+C {iopin.sym} 4600 800 0 1 {name=p13 lab=vssd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 120 0 0 {name=MT1A l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=MT1B l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
