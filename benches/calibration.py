@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim of the worst seeds at one corner"""
 
-import concurrent.futures
 import os
 import sys
 
@@ -11,7 +10,6 @@ import jonto_measure as measure  # noqa: E402
 from jonto_spice import SimulationError, deck_body, environment, header_for_seed, simulate  # noqa: E402
 
 SEEDS = range(1, 31)
-PARALLEL_RUNS = 4
 
 
 def offset_of_seed(seed, folder, header, cells, body, root):
@@ -84,9 +82,11 @@ def main():
     # Pre-trim offset of every seed at this corner
     offset_body = deck_body(os.path.join(root, "benches", "offset.sp"), root)
     print(f"calibration: offset deck for seeds {SEEDS[0]} to {SEEDS[-1]} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {seed: pool.submit(offset_of_seed, seed, folder, header, cells, offset_body, root) for seed in SEEDS}
-        results = {seed: future.result() for seed, future in futures.items()}
+    # Run one ngspice at a time, because signoff already fills every core with benches
+    results = {}
+    for seed in SEEDS:
+        results[seed] = offset_of_seed(seed, folder, header, cells, offset_body, root)
+        print(f"calibration: seed {seed} {results[seed][0]:+.3f} mV", file=sys.stderr)
     offsets = {seed: result[0] for seed, result in results.items()}
     ranked = measure.rank_worst(offsets)
     seed = ranked[sample - 1]
