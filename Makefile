@@ -24,9 +24,13 @@ clean:
 	rm -rf build
 
 # Calibration logic for d_cosim
-rtl: build/rtl/jonto_cal_cosim.vvp
+rtl: build/rtl/jonto_cal_cosim.vvp build/rtl/jonto_quad_cal_cosim.vvp
 
 build/rtl/jonto_cal_cosim.vvp: rtl/jonto_cal.sv rtl/jonto_cal_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/jonto_quad_cal_cosim.vvp: rtl/jonto_cal.sv rtl/jonto_quad_cal.sv rtl/jonto_quad_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
