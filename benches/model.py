@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Channel model fit and agreement at one corner"""
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -21,7 +20,6 @@ DECKS = {
     "delay": ("model_delay.sp", "JONTO discriminator delay"),
     "pulse": ("model_pulse.sp", "JONTO small and large pulse"),
 }
-PARALLEL_RUNS = 3
 FIT_LIMIT_HZ = 1e8
 FIT_ERROR_LIMIT_PCT = 20.0
 SMALL_FC = 20.0
@@ -140,11 +138,12 @@ def main():
 
     # Run the block decks and the transistor pulses
     print(f"model: block decks at {corner}", file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(simulate, os.path.join(folder, name), title, header, cells,
-                                     deck_body(os.path.join(root, "benches", deck), root), root)
-                   for name, (deck, title) in DECKS.items()}
-        runs = {name: future.result() for name, future in futures.items()}
+    # Run one ngspice at a time, because signoff already fills every core with benches
+    runs = {}
+    for name, (deck, title) in DECKS.items():
+        print(f"model: {name} deck", file=sys.stderr)
+        runs[name] = simulate(os.path.join(folder, name), title, header, cells,
+                              deck_body(os.path.join(root, "benches", deck), root), root)
 
     # Fit the model
     parameters, errors = fit_parameters(runs, folder)
