@@ -1,7 +1,7 @@
 # JONTO build
 
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := preamp_pair shaper_amp discriminator trim_dac bias
+CELLS := preamp_pair shaper_amp discriminator trim_dac bias slvs_driver quad_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl model test clean layout merged layout-png crossings records datasheet-plots
