@@ -17,15 +17,15 @@ xch1 ch1 ch1 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xch2 ch2 ch2 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xch3 ch3 ch3 0 0 sg13_lv_nmos w=4u l=2u ng=2
 
-* Stand-ins for the PMOS diodes of the SLVS drivers
+* Copies of the SLVS drivers' reference diodes
 vdrv0 drv0 ref0 0
 vdrv1 drv1 ref1 0
 vdrv2 drv2 ref2 0
 vdrv3 drv3 ref3 0
-xdrv0 drv0 drv0 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xdrv1 drv1 drv1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xdrv2 drv2 drv2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xdrv3 drv3 drv3 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xdrv0 drv0 drv0 vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xdrv1 drv1 drv1 vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xdrv2 drv2 drv2 vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xdrv3 drv3 drv3 vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 
 .control
 save vsup#branch vch0#branch vch1#branch vch2#branch vch3#branch vdrv0#branch vdrv1#branch vdrv2#branch vdrv3#branch
