@@ -288,7 +288,7 @@ C {lab_pin.sym} 2950 210 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 2770 430 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 370 0 0 {name=MGLS l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 490 0 0 {name=MGS l=0.18u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {vdd.sym} 3300 340 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 3300 340 3 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3260 370 0 0 {name=l22 lab=vbp_sig}
 C {lab_wire.sym} 3030 430 0 0 {name=l23 sig_type=std_logic lab=g2_sig}
 C {lab_wire.sym} 2990 490 0 0 {name=l24 sig_type=std_logic lab=n1_sig}
@@ -313,7 +313,7 @@ C {lab_pin.sym} 2950 1210 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 2770 1430 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 1370 0 0 {name=MGLD l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1490 0 0 {name=MGD l=0.18u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {vdd.sym} 3300 1340 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 3300 1340 3 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3260 1370 0 0 {name=l36 lab=vbp_dum}
 C {lab_wire.sym} 3030 1430 0 0 {name=l37 sig_type=std_logic lab=g2_dum}
 C {lab_wire.sym} 2990 1490 0 0 {name=l38 sig_type=std_logic lab=n1_dum}
