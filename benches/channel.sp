@@ -43,6 +43,9 @@ vmeas in inj 0
 ctot tot 0 1p
 cdone done 0 1p
 
+* Solver and step tolerance as in the four-channel deck
+.option klu xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -100,6 +100,11 @@ con2 out_n2 0 2p
 cop3 out_p3 0 2p
 con3 out_n3 0 2p
 
+* KLU factors this netlist in about half the time of the default solver. The logic's code models
+* lower the time-step tolerance to 1 unless xtrtol sets it, which gave the channel deck half again
+* as many time points; 7 is the simulator's usual tolerance.
+.option klu xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -56,6 +56,9 @@ vramp ramp 0 pwl(0 0 5.6u 0 5.601u 1 6.6u 1 6.601u 0)
 ctot tot 0 1p
 cdone done 0 1p
 
+* Solver and step tolerance as in the four-channel deck
+.option klu xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames
