@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp_pair shaper_amp discriminator trim_dac bias slvs_driver quad_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl model test clean layout merged layout-png crossings records datasheet-plots
+.PHONY: all netlists rtl model test clean layout merged layout-png crossings records datasheet-plots slvs-plot
 
 all: netlists rtl model layout merged
 
@@ -87,3 +87,7 @@ records: all
 # Datasheet plots from the model records and the last whole sign-off run, outside CI
 datasheet-plots:
 	python3 tools/datasheet_plots.py --records build/records --signoff build/signoff/jonto --out doc/figures
+
+# Plot of the macro's SLVS outputs from the last whole sign-off run, outside CI
+slvs-plot:
+	python3 tools/datasheet_plots.py --slvs-only --signoff build/signoff/jonto --out doc/figures

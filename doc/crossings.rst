@@ -111,6 +111,11 @@ Benches
 The bias cell has no bench of its own. It is simulated inside ``shaper_dc``, ``dac``,
 ``discriminator`` and ``channel``.
 
+The blocks of the four-channel macro have three more benches in the same configuration: ``slvs``
+and ``slvs_loop`` for the SLVS driver (rows ``slvs_vod_min``, ``slvs_vod_max``, ``slvs_vcm_min``,
+``slvs_vcm_max``, ``slvs_edge``, ``slvs_width_error``, ``slvs_loop_pm``, ``slvs_loop_sign``) and
+``quad_bias`` for the central bias (row ``quad_bias_mirror``), all on their schematics.
+
 Results
 -------
 
@@ -231,6 +236,70 @@ shaper_dc shaper_start dac discriminator channel --corner slow_cold_bcs``.
      - 2
      - 2
      - 2
+
+Four-channel macro blocks
+-------------------------
+
+The driver and central bias benches were run alone at each crossing, one bench at a time, with
+``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` on the circuits of the commit
+that added the macro. Every row holds at every crossing. The channel rows above were not run
+again for this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``slow_cold_bcs``
+     - ``fast_hot_bcs``
+     - ``fast_hot_wcs``
+     - ``fast_cold_wcs``
+     - ``slow_hot_bcs``
+   * - ``slvs.vod_min_mv``, ``vod_max_mv``
+     - 197.8, 202.8
+     - 199.6, 204.1
+     - 199.7, 204.1
+     - 200.8, 205.4
+     - 198.0, 202.8
+   * - ``slvs.vcm_min_mv``, ``vcm_max_mv``
+     - 199.7, 219.7
+     - 191.6, 204.9
+     - 191.6, 203.0
+     - 201.1, 216.8
+     - 198.7, 216.1
+   * - ``slvs.edge_ns``
+     - 0.433
+     - 0.310
+     - 0.306
+     - 0.335
+     - 0.396
+   * - ``slvs.width_error_ns``
+     - -0.025
+     - -0.031
+     - -0.031
+     - -0.025
+     - 0.004
+   * - ``slvs_loop.pm_deg``
+     - 83.7
+     - 89.4
+     - 90.1
+     - 85.3
+     - 87.9
+   * - ``slvs_loop.loop_sign``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``quad_bias.mirror_error_pct``
+     - -0.15
+     - 0.74
+     - 0.61
+     - 0.58
+     - -0.31
+
+The common mode is highest at the cold crossings because the replica amplifier's output droops
+by 8 to 15 mV after each edge and recovers in about 100 ns, which lifts the low pin for that
+time. The figure stays 30 mV inside the limit.
 
 The discriminator at fast process, 85 C and 1.14 V with wcs passives
 --------------------------------------------------------------------

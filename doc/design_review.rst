@@ -426,3 +426,123 @@ specification before it was built. The reader worked cases by hand and ran no si
      - ``supply`` uses 10 mV of ripple at the worst frequency, ``coupling`` 100 fC, and
        ``overload`` prints the dummy's excursion.
      - ``supply``, ``coupling``, ``overload``
+
+Review of the four-channel macro plan
+-------------------------------------
+
+The plan of the four-channel macro was read against the product specification and the locked
+limits before the macro was built. The reader worked cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A shared ground passes one channel's overload to the other inputs
+     - 2 pC on channel 1 takes its stage 1 off its operating point for about 100 ns, so about
+       1.2 mA stops. Across 0.2 Ohm of a shared ground pin that is 0.24 mV against the detector's
+       ground, and each other 60 pF wire takes 14 fC, about 55 mV at its discriminator against
+       the 8.2 mV of thr = 3. Each ``tot`` edge adds 1.2 pC on the same return.
+     - high
+     - Each preamplifier pair returns to its own pin ``vss_pre``, the discriminator's output
+       inverters move to ``vddd`` and ``vssd``, and every supply and ground pin of the macro
+       bench has 1 nH and 0.2 Ohm.
+     - ``quad.overload_false_pulses``, ``quad.crosstalk_pct`` at every corner
+   * - 2
+     - The SLVS common mode leaves its window at slow_hot
+     - With the low switches' gates at ``vddo`` their on-resistance goes from 50 to about 80 Ohm
+       at slow_hot, so the common mode is 2 mA times 130 Ohm, 261 mV, over 250 mV. At fast_cold
+       it is about 165 mV.
+     - high
+     - A replica of the low switch with an amplifier sets the low switches' gate drive, so the
+       low pin sits at vddo/12 at every corner. The amplifier has a stability row.
+     - ``slvs.vcm_min_mv``, ``slvs.vcm_max_mv``, ``slvs_loop.pm_deg`` at every corner and at
+       two crossings
+   * - 3
+     - The macro breaks the CPU budget
+     - Four ``quad`` decks of about 10 minutes and the driver decks add about 42 CPU minutes to
+       the channel's benches.
+     - medium
+     - Every bench simulates the pair with its fingers merged, command benches run one ngspice
+       at a time, the trim deck is shorter and the ``quad`` decks start first. The budget is
+       120 CPU minutes with the macro.
+     - the CPU time that ``.ci/run`` prints
+   * - 4
+     - The crosstalk figure could not be measured as defined
+     - At the instant of the 100 fC on channel 1, channel 2 carried its own 5 fC pulse of about
+       20 mV, which hides a 1 % disturbance, and a window around the peak misses the
+       aggressor's falling ``tot`` edge.
+     - medium
+     - The first 100 fC hit is alone and is measured until its ``tot`` has fallen and its
+       baseline is back. The coincident pair follows on channels 3 and 0, then 2 pC on
+       channel 1.
+     - ``quad.crosstalk_pct``, ``quad.hits``
+   * - 5
+     - No locked row held the macro
+     - The limits held only channel rows, so a macro with three working channels would pass.
+     - low
+     - ``quad_function`` (``quad.hits`` = 4 at every corner) is a locked row.
+     - ``quad_function``
+
+Review of the drawn pair, the model and the flow
+------------------------------------------------
+
+The channel with its drawn pair (commit 70fc106) was rebuilt from a clean clone with an empty
+HOME, run as CI runs it, then read and simulated case by case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI would not finish on a two-core machine
+     - ``.ci/run`` took 32.7 minutes and 241.6 CPU minutes on eight cores, about two hours on
+       two. The 30-seed offset scan is repeated by each of the eight calibration samples, the
+       extracted pair is simulated finger by finger (938 MOS devices against 81), and command
+       benches ran several ngspice processes at once in a run that already fills the cores.
+     - high
+     - The pair is simulated from its netlist with parallel fingers merged, command benches run
+       one ngspice at a time, and the trim deck starts from the operating point and stops its
+       clock after ``done``.
+     - the CPU time that ``.ci/run`` prints
+   * - 2
+     - Sensitivity had 4.9 % of margin
+     - 3.147 mV/fC at slow_hot against 3, and 3.885 at fast_cold against 5.
+     - medium
+     - The stage-2 gain is a tenth higher (R4 from 10 to 9.09 kOhm, C2 from 0.8 to 0.88 pF).
+     - ``sensitivity`` at every corner
+   * - 3
+     - Overload still gives a second pulse
+     - 0.5, 1, 2, 5 and 10 pC each give a second pulse 140 to 590 ns after the first.
+     - medium
+     - Open. A clamp in each loop, matched in the dummy and drawn, is the planned repair.
+     - ``overload_single_pulse``, listed in ``signoff/pending``
+   * - 4
+     - Noise rose when the dummy was matched
+     - 1.09 fC at typical and 1.19 fC at slow_hot against 0.86 fC before. The dummy gives 48 % of
+       the output noise power and the signal's PMOS current source 13.5 %.
+     - low
+     - Open. Lower-gm current sources in both amplifiers and less in-band noise from the dummy
+       are the planned repair.
+     - stretch row ``input_noise``, listed in ``signoff/pending``
+   * - 5
+     - Supply rejection falls with the capacitor corner
+     - -26.9 dB at typical but -9.3 dB at fast_cold. The signal loop's noise gain follows the
+       fixed wire against CF, a MIM capacitor that moves ±10 %, while the dummy's follows a ratio
+       of two MIM capacitors.
+     - medium
+     - Open. A Cd that follows the wire, or less supply gain in each preamplifier, is the planned
+       repair. The row still holds at every corner.
+     - ``supply_rejection``

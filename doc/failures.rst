@@ -345,3 +345,57 @@ Schematic redraws changed the device and port order
    netlist with the one of its label grid, device line by device line, caught both before the
    drawings were kept, and the old order was restored. The order matters because mismatch is
    drawn per instance in netlist order, so a new order gives another chip for the same seed.
+
+SLVS driver
+-----------
+
+Replica error of 19 mV at slow_hot
+   With 32 um low switches the replica amplifier had to drive the low gates to about 0.91 V, only
+   0.23 V under vddo. Its PMOS mirror loads (4/1 um) went into triode and the NMOS pair sat just
+   above saturation, so the amplifier's gain fell to about 25 dB. Longer devices alone did not
+   help. The low switches were doubled to 64 um, which brings the gate drive down to 0.65 to
+   0.77 V, near the mirror diode's level, and the loads became wide weak-inversion devices
+   (40/2 um). The worst error at the operating point is now about 7 mV.
+
+Edges of 1 ns and the source node at 1.03 V at slow_cold
+   After the low switches grew, the low-side predriver on the replica's output was too weak to
+   turn them on quickly. For a moment no switch conducted and the 2 mA source left saturation.
+   Large pull-ups (16 um on the replica output) with small pull-downs (1 um) on the low gates,
+   and the same skew on the high gates, turn each switch on before its partner turns off. The
+   edges are now 0.34 to 0.43 ns.
+
+First driver bench run void
+   ``vdd`` is a parameter and not a vector inside ``.control``, so the first run of ``slvs``
+   stopped. The deck now takes half the supply from ``.csparam``.
+
+Central bias
+------------
+
+Plain mirrors missed the 2 % row
+   Simple 1:1 mirrors at L = 2 um gave +5.3 % at fast_cold and -3.0 % at slow_cold on the channel
+   outputs and up to +8.3 % on the driver references, because their output conductance of about
+   20 %/V met 0.2 to 0.35 V of drain-voltage mismatch. L = 4 and 8 um barely helped. The mirrors
+   are now low-voltage cascodes whose gates come from a 0.5 x 12 um rppd in each diode branch.
+
+First cascode sizing starved the NMOS sink
+   With 38 um resistors and 4 um NMOS cascodes the PMOS cascode gate fell to about 0.2 V at
+   slow_hot, the NMOS sink left saturation and the channel outputs were 17 % low. 12 um
+   resistors, 32 um PMOS and 16 um NMOS cascodes, all at L = 2 um, fixed it.
+
+Bus pins in the schematic
+   A bus output pin wrote ``ib0,ib1,ib2,ib3`` as one name into the subcircuit line, and bus taps
+   feeding named pins made xschem stop with "Bus tap shorted". The vector instances now end in a
+   bus label that expands to ``ib0`` to ``ib3``, and four scalar pins join it by name.
+
+Four-channel logic
+------------------
+
+Wide co-simulation port stalled ngspice
+   With one 41-bit output port, d_cosim with Icarus hung at full CPU on the first time step, while
+   a 32-bit port ran. The wrapper gives its outputs as two ports of 20 and 21 bits, which join in
+   declaration order, so the instance list of the subcircuit keeps one output vector.
+
+Counts read twice by the logic bench
+   The bench printed each testbench's own counts on its progress stream in the ``name = value``
+   form, and ``signoff`` read those as figures, so ``logic_cases`` failed. Only the sums now take
+   that form.

@@ -280,6 +280,35 @@ def plot_offsets(offsets, trims, label, bound, out):
     save(figure, out, "offsets.png")
 
 
+def read_slvs_outputs(signoff):
+    """Time and the SLVS outputs of channel 0 (5 fC) and channel 3 (100 fC) at typical."""
+    folder = os.path.join(signoff, "spec", "quad", "typical")
+    path = need(os.path.join(folder, "quad.dat"))
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    for name in ("vod0", "vod3", "iin0", "iin3"):
+        if name not in names:
+            raise MissingData(f"{path} has no column {name}")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    return columns, netlist_label(os.path.join(folder, "cells.spice"))
+
+
+def plot_slvs_outputs(columns, label, out):
+    time = columns["time"]
+    hit = time[np.argmax(np.abs(columns["iin3"]) > 1e-8)]
+    window = (time >= hit - 50e-9) & (time <= hit + 450e-9)
+    figure, axes = new_figure()
+    for name, text in (("vod0", "channel 0, 5 fC"), ("vod3", "channel 3, 100 fC")):
+        axes.plot((time[window] - hit) * 1e9, columns[name][window] * 1e3, label=text)
+    axes.set_xlabel("time after the charge (ns)")
+    axes.set_ylabel("out_p - out_n (mV)")
+    axes.set_title(f"SLVS outputs of two coincident hits, typical ({label})")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, out, "slvs_outputs.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--records", default="build/records", help="folder of the model records")
@@ -287,8 +316,24 @@ def main():
     parser.add_argument("--out", default="doc/figures", help="folder for the PNG files")
     parser.add_argument("--allow-missing-corners", action="store_true",
                         help="draw the corners that exist where a multi-corner plot lacks some")
+    parser.add_argument("--slvs-only", action="store_true",
+                        help="draw only the SLVS outputs of the four-channel bench, which need no model records")
     arguments = parser.parse_args()
     records, signoff, allow = arguments.records, arguments.signoff, arguments.allow_missing_corners
+
+    # Draw the macro's outputs alone when asked
+    if arguments.slvs_only:
+        say(f"SLVS outputs from {signoff}")
+        try:
+            columns, label = read_slvs_outputs(signoff)
+        except MissingData as error:
+            say(str(error))
+            say("no plot written")
+            return 1
+        os.makedirs(arguments.out, exist_ok=True)
+        plot_slvs_outputs(columns, label, arguments.out)
+        say("done")
+        return 0
 
     # Read every source before drawing
     # A missing file stops the run before any PNG is written, so the figures always come from one set of runs.

@@ -1,21 +1,34 @@
 # JONTO
 
-JONTO is one drift-tube readout channel for IHP SG13G2 at 1.2 V, designed at transistor level.
-It takes 5 to 100 fC of negative charge from a 60 pF wire and gives a time-over-threshold pulse
+JONTO is drift-tube readout IP for IHP SG13G2 at 1.2 V, designed at transistor level. One channel
+takes 5 to 100 fC of negative charge from a 60 pF wire and gives a time-over-threshold pulse
 (`tot`). A dummy preamplifier on an on-chip capacitor, with the same feedback factor as the
 signal preamplifier, makes the chain pseudo-differential, so supply noise reaches the
 discriminator as common mode. A SystemVerilog state machine trims the discriminator offset at
 power-up by a successive-approximation search on a 6-bit string DAC before it raises `done`. The
-preamplifier pair is drawn in Magic, and every channel bench simulates its extracted layout. A
-real-number SystemVerilog model of the channel, fitted at each corner from block simulations,
-carries the records that are too long for CI, and the datasheet is `doc/datasheet.rst`.
+four-channel macro `jonto_quad` places four such channels around one central bias, trims them in
+parallel and gives each an SLVS output driver beside its CMOS `tot`. The preamplifier pair is
+drawn in Magic, and every channel bench simulates its extracted layout. A real-number
+SystemVerilog model of the channel, fitted at each corner from block simulations, carries the
+records that are too long for CI, and the datasheet is `doc/datasheet.rst`.
+
+```
+ in0 ──► jonto_channel 0 ─ tot0 ─┬──────────────────────────► tot0 (CMOS, vddd)
+          ▲ vss_pre0             └─► slvs_driver 0 ──────────► out_p0, out_n0 (SLVS-400)
+ in1..in3 ──► channels 1 to 3, the same                            ▲ vddo, vsso
+ iref ─► quad_bias ─► 20 uA into each channel's iref, a reference to each driver
+ clk, rst_n, thr[3:0], hyst_pin[1:0] ─► jonto_quad_cal (four jonto_cal) ─► trim, search, hold, hyst
+                                              ▲ cmp0..cmp3                  of each channel; done
+```
+
+One channel:
 
 ```
  wire 60 pF     preamp_pair (drawn)        jonto_shaper (SPICE)                    discriminator
  in ─────────► signal CSP ─ out_sig ─ pole-zero ─ hold ─ stage 1 ══ stage 2 ══► signal pair ─┐
                dummy CSP ── out_dum ─ pole-zero ─ hold ─ (FD, CMFB) (FD, CMFB)              ├─► tot, cmp
                 (Cd = 16 x 1.3 pF)                                   trim_dac ══► DAC pair ──┘    ▲ hyst[1:0]
-               a bias of its own for each CSP                          ▲ code[5:0], search
+               a bias of its own for each CSP                          ▲ code[5:0], search       (on vddd)
  iref ─► bias ─► every block
  clk, rst_n, thr[3:0], hyst_pin[1:0] ─► jonto_cal (SystemVerilog) ─► code[5:0], search, hold, hyst[1:0], done
                                           ▲ cmp
