@@ -63,4 +63,26 @@ cw_out_n2 out_n2 vsso 60f
 cw_out_p3 out_p3 vsso 60f
 cw_out_n3 out_n3 vsso 60f
 
+* Supply decoupling
+* Each supply pair meets 1 nH and 0.2 Ohm at its pins, which rang with the die's own capacitance
+* after every edge. Each pair gets cap_cmim on chip in series with an rsil near sqrt(L/C), so the
+* resonance is damped rather than only moved down.
+* vdda: 4 x 15 pF, 16 Ohm each, 4 Ohm together against sqrt(1 nH / 60 pF) = 4.1 Ohm
+XCDA0 vdda da0 cap_cmim w=100e-6 l=100e-6 m=1
+XCDA1 vdda da1 cap_cmim w=100e-6 l=100e-6 m=1
+XCDA2 vdda da2 cap_cmim w=100e-6 l=100e-6 m=1
+XCDA3 vdda da3 cap_cmim w=100e-6 l=100e-6 m=1
+XRDA0 da0 vss vss rsil w=4e-6 l=9.1e-6 m=1 b=0
+XRDA1 da1 vss vss rsil w=4e-6 l=9.1e-6 m=1 b=0
+XRDA2 da2 vss vss rsil w=4e-6 l=9.1e-6 m=1 b=0
+XRDA3 da3 vss vss rsil w=4e-6 l=9.1e-6 m=1 b=0
+* vddo: 2 x 15 pF, 11.6 Ohm each, 5.8 Ohm together against sqrt(1 nH / 30 pF)
+XCDO0 vddo do0 cap_cmim w=100e-6 l=100e-6 m=1
+XCDO1 vddo do1 cap_cmim w=100e-6 l=100e-6 m=1
+XRDO0 do0 vsso vsso rsil w=4e-6 l=6.6e-6 m=1 b=0
+XRDO1 do1 vsso vsso rsil w=4e-6 l=6.6e-6 m=1 b=0
+* vddd: 15 pF with 8.2 Ohm, sqrt(1 nH / 15 pF)
+XCDD0 vddd dd0 cap_cmim w=100e-6 l=100e-6 m=1
+XRDD0 dd0 vssd vssd rsil w=4e-6 l=4.7e-6 m=1 b=0
+
 .ends jonto_quad
