@@ -21,15 +21,7 @@ def main():
     columns = measure.read_wrdata(os.path.join(folder, "channel.dat"), required=("rst_n", "done", "tot", "iin", "idd"))
     time = columns["time"]
 
-    releases = measure.crossings(time, columns["rst_n"], vdd / 2, "rise")
-    if len(releases) != 1:
-        raise measure.MeasureError(f"expected one reset release, found {len(releases)}")
-    dones = measure.crossings(time, columns["done"], vdd / 2, "rise")
-    if len(dones) != 1:
-        raise measure.MeasureError(f"expected one rise of done, found {len(dones)}")
-    done_time = dones[0]
-    if done_time < releases[0]:
-        raise measure.MeasureError("done rose before the reset release")
+    release, done_time = measure.release_and_done(time, columns["rst_n"], columns["done"], vdd / 2)
 
     charges = measure.injected_charges(time, columns["iin"], 1e-8)
     if not charges or charges[0][1] < done_time + IDLE_S:
@@ -59,7 +51,7 @@ def main():
     area = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(samples, samples[1:]))
     idle = abs(area / (samples[-1][0] - samples[0][0]))
 
-    print(f"done_us = {(done_time - releases[0]) * 1e6:.4g}")
+    print(f"done_us = {(done_time - release) * 1e6:.4g}")
     print(f"hits = {hits}")
     print(f"idd_ma = {idle * 1e3:.4g}")
     return 0

@@ -58,15 +58,7 @@ def main():
     time = columns["time"]
 
     # Find the reset release and done
-    releases = measure.crossings(time, columns["rst_n"], vdd / 2, "rise")
-    if len(releases) != 1:
-        raise measure.MeasureError(f"expected one reset release, found {len(releases)}")
-    dones = measure.crossings(time, columns["done"], vdd / 2, "rise")
-    if len(dones) != 1:
-        raise measure.MeasureError(f"expected one rise of done, found {len(dones)}")
-    done_time = dones[0]
-    if done_time < releases[0]:
-        raise measure.MeasureError("done rose before the reset release")
+    release, done_time = measure.release_and_done(time, columns["rst_n"], columns["done"], vdd / 2)
 
     # Collect every channel's charges and SLVS pulses
     charges = {channel: measure.injected_charges(time, columns[f"iin{channel}"], 1e-8) for channel in range(CHANNELS)}
@@ -132,7 +124,7 @@ def main():
     idd_a = abs(average(time, columns["idd_a"], idle_end - IDLE_S, idle_end))
     idd_o = abs(average(time, columns["idd_o"], idle_end - IDLE_S, idle_end))
 
-    print(f"done_us = {(done_time - releases[0]) * 1e6:.4g}")
+    print(f"done_us = {(done_time - release) * 1e6:.4g}")
     print(f"hits = {hits}")
     print(f"crosstalk_pct = {100 * excursions[worst] / aggressor_top:.4g}")
     print(f"overload_false_pulses = {false_pulses}")

@@ -60,6 +60,14 @@ Ports
    * - ``vdd``, ``vss``
      - supply
      - 1.14 to 1.26 V
+   * - ``vss_pre``
+     - supply
+     - ground of the preamplifier pair alone. Return it to the detector's ground, where the wire
+       returns, on its own pin.
+   * - ``vddd``, ``vssd``
+     - supply
+     - supply of the discriminator's output inverters, which drive ``tot`` and ``cmp``, at the
+       level of ``vdd``
 
 Operating conditions
 --------------------

@@ -399,3 +399,24 @@ Counts read twice by the logic bench
    The bench printed each testbench's own counts on its progress stream in the ``name = value``
    form, and ``signoff`` read those as figures, so ``logic_cases`` failed. Only the sums now take
    that form.
+
+Four-channel macro
+------------------
+
+Every channel dead in the first macro run
+   The first ``quad`` run at typical gave no pulse on any channel, and the shaper outputs sat at
+   0 V. The schematic of the preamplifier pair used xschem's global supply label, so its netlist
+   and Magic's extraction of the pair both declared ``.GLOBAL vdd``. In the single-channel benches
+   the supply node is named ``vdd`` and nothing showed. In the macro the analog supply is
+   ``vdda``, and every subcircuit pin named ``vdd`` joined the global node, which nothing drove.
+   An operating point with ``vdd`` tied to ``vdda`` brought the channels up (16.6 mA). The pair's
+   two supply labels are now local labels, and neither netlist declares a global node.
+
+Macro deck too slow for the CPU budget
+   With the default solver the first working ``quad`` run at typical had not ended after
+   22 minutes. A 1 us piece of the deck spent half its time in matrix factoring, with a quarter
+   of the time points rejected. KLU gave the same time points with half the factoring time.
+   The logic's code models lower the step tolerance to 1, and ``xtrtol=7`` cut the channel deck
+   from 13,105 to 8,668 time points with the same figures. Stopping the clock six cycles after
+   ``done`` removes about 80 clock cycles. The first 28 ns of the run still took 3,500 time
+   points while the supply pins rang against the die.

@@ -143,3 +143,28 @@ def test_value_at_interpolates_and_refuses_outside():
     assert measure.value_at([0, 1, 2], [0, 10, 20], 1.5) == pytest.approx(15)
     with pytest.raises(measure.MeasureError):
         measure.value_at([0, 1, 2], [0, 10, 20], 3)
+
+
+def test_release_and_done_known_times():
+    time = [index * 1e-9 for index in range(100)]
+    rst_n = [1.2 if t >= 20e-9 else 0.0 for t in time]
+    done = [1.2 if t >= 70e-9 else 0.0 for t in time]
+    release, done_time = measure.release_and_done(time, rst_n, done, 0.6)
+    assert release == pytest.approx(19.5e-9, abs=1e-12)
+    assert done_time == pytest.approx(69.5e-9, abs=1e-12)
+
+
+def test_release_and_done_rejects_done_before_release():
+    time = [index * 1e-9 for index in range(100)]
+    rst_n = [1.2 if t >= 70e-9 else 0.0 for t in time]
+    done = [1.2 if t >= 20e-9 else 0.0 for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.release_and_done(time, rst_n, done, 0.6)
+
+
+def test_release_and_done_rejects_second_release():
+    time = [index * 1e-9 for index in range(100)]
+    rst_n = [1.2 if 20e-9 <= t < 40e-9 or t >= 50e-9 else 0.0 for t in time]
+    done = [1.2 if t >= 70e-9 else 0.0 for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.release_and_done(time, rst_n, done, 0.6)

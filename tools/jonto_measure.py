@@ -155,3 +155,16 @@ def rank_worst(offsets):
     if not offsets:
         raise MeasureError("no offsets to rank")
     return sorted(offsets, key=lambda seed: (-abs(offsets[seed]), seed))
+
+
+def release_and_done(time, rst_n, done, level):
+    """Times of the one reset release and the one rise of done after it."""
+    releases = crossings(time, rst_n, level, "rise")
+    if len(releases) != 1:
+        raise MeasureError(f"expected one reset release, found {len(releases)}")
+    dones = crossings(time, done, level, "rise")
+    if len(dones) != 1:
+        raise MeasureError(f"expected one rise of done, found {len(dones)}")
+    if dones[0] < releases[0]:
+        raise MeasureError("done rose before the reset release")
+    return releases[0], dones[0]

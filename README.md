@@ -163,6 +163,8 @@ the logic does not synchronise its release.
 | `tot` | output | time-over-threshold pulse |
 | `done` | output | high once the trim code is loaded |
 | `vdd`, `vss` | supply | 1.14 to 1.26 V |
+| `vss_pre` | supply | ground of the preamplifier pair alone, returned to the detector's ground on its own pin |
+| `vddd`, `vssd` | supply | supply of the discriminator's output inverters (`tot`, `cmp`), at the level of `vdd` |
 
 ## Calibration
 
