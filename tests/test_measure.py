@@ -133,10 +133,17 @@ def test_read_wrdata_reads_named_columns():
     assert columns["vdiff"] == pytest.approx([0.0, 0.5, 1.0])
 
 
-@pytest.mark.parametrize("name", ["wave_missing.dat", "wave_short_row.dat", "wave_text.dat", "wave_empty.dat", "wave_nan.dat"])
+@pytest.mark.parametrize("name", ["wave_missing.dat", "wave_short_row.dat", "wave_text.dat", "wave_empty.dat", "wave_nan.dat",
+                                  "wave_time_back.dat"])
 def test_read_wrdata_fails_on_a_bad_file(name):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, name))
+
+
+def test_read_wrdata_keeps_the_last_row_of_a_repeated_time():
+    columns = measure.read_wrdata(os.path.join(CASES, "wave_repeated_time.dat"))
+    assert columns["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert columns["vdiff"] == pytest.approx([0.0, 0.7, 1.0])
 
 
 def test_value_at_interpolates_and_refuses_outside():

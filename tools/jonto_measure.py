@@ -29,11 +29,18 @@ def read_wrdata(path, required=()):
         for name, value in zip(names, values):
             if math.isnan(value):
                 raise MeasureError(f"{path} line {number}: {name} is not a number")
+        time = columns[names[0]]
+        if time and values[0] < time[-1]:
+            raise MeasureError(f"{path} line {number}: time goes back")
+        # Keep the last of two rows at one time, which the logic's event steps can write
+        if time and values[0] == time[-1]:
+            for name in names:
+                columns[name].pop()
+        for name, value in zip(names, values):
             columns[name].append(value)
 
-    time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    if len(columns[names[0]]) < 2:
+        raise MeasureError(f"{path} holds no waveform")
     for name in required:
         if name not in columns:
             raise MeasureError(f"{path} has no column {name}")
