@@ -13,13 +13,13 @@ mkdir -p "$SIGNOFF_DIR" || stop "cannot make $SIGNOFF_DIR"
 
 # Compile the testbenches and the reset tests
 echo "logic: compiling the testbenches and the reset tests" >&2
-iverilog -g2012 -o "$SIGNOFF_DIR/jonto_cal_tb.vvp" rtl/jonto_cal.sv model/jonto_model.sv tb/jonto_cal_tb.sv \
+iverilog -g2012 -I tb -o "$SIGNOFF_DIR/jonto_cal_tb.vvp" rtl/jonto_cal.sv model/jonto_model.sv tb/jonto_cal_tb.sv \
     || stop "the testbench does not compile"
-iverilog -g2012 -o "$SIGNOFF_DIR/jonto_cal_reset_tb.vvp" rtl/jonto_cal.sv tb/jonto_cal_reset_tb.sv \
+iverilog -g2012 -I tb -o "$SIGNOFF_DIR/jonto_cal_reset_tb.vvp" rtl/jonto_cal.sv tb/jonto_cal_reset_tb.sv \
     || stop "the reset test does not compile"
-iverilog -g2012 -o "$SIGNOFF_DIR/jonto_quad_cal_tb.vvp" rtl/jonto_cal.sv rtl/jonto_quad_cal.sv model/jonto_model.sv \
+iverilog -g2012 -I tb -o "$SIGNOFF_DIR/jonto_quad_cal_tb.vvp" rtl/jonto_cal.sv rtl/jonto_quad_cal.sv model/jonto_model.sv \
     tb/jonto_quad_cal_tb.sv || stop "the four-channel testbench does not compile"
-iverilog -g2012 -o "$SIGNOFF_DIR/jonto_quad_cal_reset_tb.vvp" rtl/jonto_cal.sv rtl/jonto_quad_cal.sv \
+iverilog -g2012 -I tb -o "$SIGNOFF_DIR/jonto_quad_cal_reset_tb.vvp" rtl/jonto_cal.sv rtl/jonto_quad_cal.sv \
     tb/jonto_quad_cal_reset_tb.sv || stop "the four-channel reset test does not compile"
 
 # Run one testbench, its log shown as progress

@@ -4,21 +4,7 @@
 
 module jonto_cal_tb;
 
-    localparam real ClockPeriod   = 50.0;
-    localparam int  SearchStart   = 16;
-    localparam int  ReleaseStart  = 46;
-    localparam int  DoneCycle     = 58;
-    localparam int  TimeoutCycles = 100;
-    localparam int  RandomCases   = 16;
-    localparam real DecisionGuard = 0.2;
-
-    typedef enum int {
-        Reset,
-        Settle,
-        Search,
-        Release,
-        Run
-    } phase_t;
+    localparam int RandomCases = 16;
 
     // Stimulus
     logic       clk         = 1'b0;
@@ -43,30 +29,13 @@ module jonto_cal_tb;
     real        dac_mv;
 
     // Bookkeeping
-    string       case_name    = "power_up";
-    int          failures     = 0;
-    int          cases        = 0;
-    int          cycles       = 0;
-    int          release_trim = -1;
-    bit          armed        = 1'b0;
-    logic [63:0] reported     = '0;
-    int          seed         = 20261;
+    int release_trim = -1;
+    int seed         = 20261;
 
     // Mux an unknown onto the comparator line
     assign cmp = cmp_unknown ? 1'bx : model_cmp;
 
-    jonto_cal dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cmp      (cmp),
-        .thr      (thr),
-        .hyst_pin (hyst_pin),
-        .code     (code),
-        .search   (search),
-        .hold     (hold),
-        .hyst     (hyst),
-        .done     (done)
-    );
+    jonto_cal dut (.*);
 
     jonto_model model (
         .code      (code),
@@ -82,67 +51,21 @@ module jonto_cal_tb;
         .dac_mv    (dac_mv)
     );
 
-    always #(ClockPeriod / 2.0) clk = !clk;
+    `include "jonto_cal_checks.svh"
 
-    // Count clock edges since reset release
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) cycles <= 0;
-        else        cycles <= cycles + 1;
-    end
-
-    function automatic string phase_name(input phase_t phase);
-        case (phase)
-            Reset:   return "reset";
-            Settle:  return "settle";
-            Search:  return "search";
-            Release: return "release";
-            default: return "run";
-        endcase
+    // Hooks for the shared tasks
+    function automatic real dac_step();
+        return model.dac_step_mv;
     endfunction
 
-    function automatic phase_t expected_phase();
-        if (rst_n !== 1'b1)          return Reset;
-        if (cycles < SearchStart)    return Settle;
-        if (cycles < ReleaseStart)   return Search;
-        if (cycles < DoneCycle)      return Release;
-        return Run;
-    endfunction
-
-    // Reduce with XOR, because $isunknown passed as an argument gives wrong results in Icarus 13
-    function automatic bit known(input logic [15:0] value);
-        return (^value) !== 1'bx;
-    endfunction
-
-    function automatic int saturate(input int value);
-        return (value > 63) ? 63 : value;
-    endfunction
-
-    // Search result by the rounding rule, with the shift of one step
-    function automatic int expected_trim(input real offset);
-        int result;
-        result = 0;
-        for (int c = 0; c < 64; c++) begin
-            if (offset > (2 * c - 64) * model.dac_step_mv) result = c;
-        end
-        return result;
-    endfunction
-
-    // Offset in the middle of the interval that ends on a code
-    function automatic real code_centre(input int c);
-        return (2 * c - 63) * model.dac_step_mv;
-    endfunction
-
-    task automatic fail(input string what);
-        failures++;
-        $display("FAIL %s: %s", case_name, what);
+    task automatic forget_release_trim();
+        release_trim = -1;
     endtask
 
-    // Report a repeated check once per case
-    task automatic check_once(input int id, input bit ok, input string what);
-        if (!ok && !reported[id]) begin
-            reported[id] = 1'b1;
-            fail(what);
-        end
+    task automatic check_reset_outputs();
+        if (hold !== 1'b1 || search !== 1'b1 || hyst !== 2'b00 || done !== 1'b0 || code !== 6'd32)
+            fail($sformatf("asynchronous reset gave hold %b search %b hyst %b done %b code %b",
+                           hold, search, hyst, done, code));
     endtask
 
     // Check the sequence at every falling edge
@@ -186,80 +109,31 @@ module jonto_cal_tb;
         end
     end
 
-    // Start a case
-    task automatic begin_case(input string name);
-        @(negedge clk);
-        #5;
-        case_name = name;
-        cases++;
-        reported  = '0;
-        $display("case %0d: %s", cases, name);
-    endtask
-
-    // Pulse the reset away from the clock edges
-    task automatic reset_logic();
-        @(posedge clk);
-        #7;
-        rst_n = 1'b0;
-        release_trim = -1;
-        armed = 1'b1;
-
-        // Check the asynchronous reset before the next edge
-        #1;
-        if (hold !== 1'b1 || search !== 1'b1 || hyst !== 2'b00 || done !== 1'b0 || code !== 6'd32)
-            fail($sformatf("asynchronous reset gave hold %b search %b hyst %b done %b code %b",
-                           hold, search, hyst, done, code));
-
-        repeat (3) @(negedge clk);
-        #5;
-        rst_n = 1'b1;
-    endtask
-
-    // Wait for done and check its cycle
-    task automatic wait_done();
-        int waited;
-        waited = 0;
-        while (done !== 1'b1 && waited < TimeoutCycles) begin
-            @(negedge clk);
-            waited++;
-        end
-        if (done !== 1'b1)
-            fail($sformatf("done still %b %0d cycles after reset release", done, cycles));
-        else if (cycles != DoneCycle)
-            fail($sformatf("done after %0d cycles, expected %0d", cycles, DoneCycle));
-    endtask
-
     // Check the code after done
-    task automatic check_code(input real offset);
+    task automatic check_code();
         int expected;
-        expected = saturate(expected_trim(offset) + thr);
+        expected = saturate(expected_trim(offset_mv) + thr);
         repeat (2) @(negedge clk);
         if (code !== expected)
-            fail($sformatf("code %0d after done, expected %0d (offset %.3f mV, thr %0d)", code, expected, offset, thr));
+            fail($sformatf("code %0d after done, expected %0d (offset %.3f mV, thr %0d)", code, expected, offset_mv,
+                           thr));
         #5;
     endtask
 
-    // Run one full calibration
-    task automatic calibrate(input real offset, input int threshold, input int hysteresis);
+    // Set the offset and pins, then reset the logic
+    task automatic start_calibration(input real offset, input int threshold, input int hysteresis);
         offset_mv = offset;
         thr       = threshold;
         hyst_pin  = hysteresis;
         reset_logic();
-        wait_done();
-        check_code(offset);
     endtask
 
-    // Random offset kept away from the decision points
-    function automatic real random_offset();
-        real offset;
-        real point;
-        offset = ($random(seed) % 10000) / 100.0;
-        for (int c = 0; c < 64; c++) begin
-            point = (2 * c - 64) * model.dac_step_mv;
-            if (offset > point - DecisionGuard && offset < point + DecisionGuard) offset = point + 2.0 * DecisionGuard;
-        end
-        return offset;
-    endfunction
+    // Run one full calibration
+    task automatic calibrate(input real offset, input int threshold, input int hysteresis);
+        start_calibration(offset, threshold, hysteresis);
+        wait_done();
+        check_code();
+    endtask
 
     initial begin : stimulus
         real offset;
@@ -319,34 +193,22 @@ module jonto_cal_tb;
         begin_case("reset_in_run");
         calibrate(code_centre(10), 2, 1);
         repeat (20) @(negedge clk);
-        offset_mv = code_centre(41);
-        reset_logic();
-        wait_done();
-        check_code(code_centre(41));
+        calibrate(code_centre(41), 2, 1);
 
         // Second reset during the search
         begin_case("reset_in_search");
-        offset_mv = code_centre(7);
-        thr       = 0;
-        hyst_pin  = 0;
-        reset_logic();
+        start_calibration(code_centre(7), 0, 0);
         wait (cycles == 30);
-        offset_mv = code_centre(58);
-        reset_logic();
-        wait_done();
-        check_code(code_centre(58));
+        calibrate(code_centre(58), 0, 0);
 
         // Hit while hold is high, timed so that an uncut pulse would keep bit 4
         begin_case("hit_during_search");
-        offset_mv = code_centre(37);
-        thr       = 0;
-        hyst_pin  = 0;
-        reset_logic();
+        start_calibration(code_centre(37), 0, 0);
         wait (cycles == 23);
         @(negedge clk);
         model.hit(100.0);
         wait_done();
-        check_code(code_centre(37));
+        check_code();
 
         // Repeat the hit after done, where it must reach tot
         thr = 3;
@@ -363,10 +225,7 @@ module jonto_cal_tb;
 
         // Unknown on cmp across the decision of bit 4
         begin_case("cmp_unknown_at_decision");
-        offset_mv = code_centre(21);
-        thr       = 5;
-        hyst_pin  = 2;
-        reset_logic();
+        start_calibration(code_centre(21), 5, 2);
         wait (cycles == 22);
         @(negedge clk);
         cmp_unknown = 1'b1;
@@ -379,25 +238,19 @@ module jonto_cal_tb;
 
         // Unknown on cmp between decisions, flushed by the synchroniser
         begin_case("cmp_unknown_between_decisions");
-        offset_mv = code_centre(44);
-        thr       = 3;
-        hyst_pin  = 1;
-        reset_logic();
+        start_calibration(code_centre(44), 3, 1);
         wait (cycles == 32);
         @(negedge clk);
         cmp_unknown = 1'b1;
         @(negedge clk);
         cmp_unknown = 1'b0;
         wait_done();
-        check_code(code_centre(44));
+        check_code();
 
         // Unknown on cmp through the whole search
         begin_case("cmp_unknown_whole_search");
-        offset_mv   = code_centre(12);
-        thr         = 0;
-        hyst_pin    = 3;
         cmp_unknown = 1'b1;
-        reset_logic();
+        start_calibration(code_centre(12), 0, 3);
         wait_done();
         cmp_unknown = 1'b0;
         repeat (2) @(negedge clk);

@@ -4,23 +4,9 @@
 
 module jonto_quad_cal_tb;
 
-    localparam real ClockPeriod   = 50.0;
-    localparam int  Channels      = 4;
-    localparam int  SearchStart   = 16;
-    localparam int  ReleaseStart  = 46;
-    localparam int  DoneCycle     = 58;
-    localparam int  TimeoutCycles = 100;
-    localparam int  RandomCases   = 12;
-    localparam int  LateCycles    = 10;
-    localparam real DecisionGuard = 0.2;
-
-    typedef enum int {
-        Reset,
-        Settle,
-        Search,
-        Release,
-        Run
-    } phase_t;
+    localparam int Channels    = 4;
+    localparam int RandomCases = 12;
+    localparam int LateCycles  = 10;
 
     // Stimulus
     logic       clk      = 1'b0;
@@ -39,28 +25,11 @@ module jonto_quad_cal_tb;
     logic [Channels-1:0] tot;
 
     // Bookkeeping
-    string        case_name    = "power_up";
-    int           failures     = 0;
-    int           cases        = 0;
-    int           cycles       = 0;
-    int           release_trim [Channels];
-    int           late_channel = -1;
-    bit           armed        = 1'b0;
-    logic [255:0] reported     = '0;
-    int           seed         = 40917;
+    int release_trim [Channels];
+    int late_channel = -1;
+    int seed         = 40917;
 
-    jonto_quad_cal dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cmp      (cmp),
-        .thr      (thr),
-        .hyst_pin (hyst_pin),
-        .code     (code),
-        .search   (search),
-        .hold     (hold),
-        .hyst     (hyst),
-        .done     (done)
-    );
+    jonto_quad_cal dut (.*);
 
     // One channel model on each calibration
     for (genvar channel = 0; channel < Channels; channel++) begin : chain
@@ -79,55 +48,26 @@ module jonto_quad_cal_tb;
         );
     end
 
-    always #(ClockPeriod / 2.0) clk = !clk;
+    `include "jonto_cal_checks.svh"
 
-    // Count clock edges since reset release
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) cycles <= 0;
-        else        cycles <= cycles + 1;
-    end
-
-    function automatic string phase_name(input phase_t phase);
-        case (phase)
-            Reset:   return "reset";
-            Settle:  return "settle";
-            Search:  return "search";
-            Release: return "release";
-            default: return "run";
-        endcase
+    // Hooks for the shared tasks
+    function automatic real dac_step();
+        return chain[0].model.dac_step_mv;
     endfunction
 
-    function automatic phase_t expected_phase();
-        if (rst_n !== 1'b1)          return Reset;
-        if (cycles < SearchStart)    return Settle;
-        if (cycles < ReleaseStart)   return Search;
-        if (cycles < DoneCycle)      return Release;
-        return Run;
-    endfunction
+    task automatic forget_release_trim();
+        for (int channel = 0; channel < Channels; channel++) release_trim[channel] = -1;
+    endtask
 
-    // Reduce with XOR, because $isunknown passed as an argument gives wrong results in Icarus 13
-    function automatic bit known(input logic [15:0] value);
-        return (^value) !== 1'bx;
-    endfunction
-
-    function automatic int saturate(input int value);
-        return (value > 63) ? 63 : value;
-    endfunction
-
-    // Search result by the rounding rule, with the shift of one step
-    function automatic int expected_trim(input real offset);
-        int result;
-        result = 0;
-        for (int c = 0; c < 64; c++) begin
-            if (offset > (2 * c - 64) * chain[0].model.dac_step_mv) result = c;
+    task automatic check_reset_outputs();
+        for (int channel = 0; channel < Channels; channel++) begin
+            if (hold[channel] !== 1'b1 || search[channel] !== 1'b1 || hyst[channel] !== 2'b00 ||
+                code[channel] !== 6'd32)
+                fail($sformatf("asynchronous reset gave channel %0d hold %b search %b hyst %b code %b", channel,
+                               hold[channel], search[channel], hyst[channel], code[channel]));
         end
-        return result;
-    endfunction
-
-    // Offset in the middle of the interval that ends on a code
-    function automatic real code_centre(input int c);
-        return (2 * c - 63) * chain[0].model.dac_step_mv;
-    endfunction
+        if (done !== 1'b0) fail($sformatf("asynchronous reset gave done %b", done));
+    endtask
 
     // Own done of each channel, read inside the design
     function automatic logic [Channels-1:0] channel_done();
@@ -143,19 +83,6 @@ module jonto_quad_cal_tb;
             default: return dut.cal[3].cal.trim;
         endcase
     endfunction
-
-    task automatic fail(input string what);
-        failures++;
-        $display("FAIL %s: %s", case_name, what);
-    endtask
-
-    // Report a repeated check once per case
-    task automatic check_once(input int id, input bit ok, input string what);
-        if (!ok && !reported[id]) begin
-            reported[id] = 1'b1;
-            fail(what);
-        end
-    endtask
 
     // Check every channel and the common done at every falling edge
     always @(negedge clk) begin : monitor
@@ -217,53 +144,6 @@ module jonto_quad_cal_tb;
         end
     end
 
-    // Start a case
-    task automatic begin_case(input string name);
-        @(negedge clk);
-        #5;
-        case_name = name;
-        cases++;
-        reported  = '0;
-        $display("case %0d: %s", cases, name);
-    endtask
-
-    // Pulse the reset away from the clock edges
-    task automatic reset_logic();
-        @(posedge clk);
-        #7;
-        rst_n = 1'b0;
-        for (int channel = 0; channel < Channels; channel++) release_trim[channel] = -1;
-        armed = 1'b1;
-
-        // Check the asynchronous reset before the next edge
-        #1;
-        for (int channel = 0; channel < Channels; channel++) begin
-            if (hold[channel] !== 1'b1 || search[channel] !== 1'b1 || hyst[channel] !== 2'b00 ||
-                code[channel] !== 6'd32)
-                fail($sformatf("asynchronous reset gave channel %0d hold %b search %b hyst %b code %b", channel,
-                               hold[channel], search[channel], hyst[channel], code[channel]));
-        end
-        if (done !== 1'b0) fail($sformatf("asynchronous reset gave done %b", done));
-
-        repeat (3) @(negedge clk);
-        #5;
-        rst_n = 1'b1;
-    endtask
-
-    // Wait for done and check its cycle
-    task automatic wait_done();
-        int waited;
-        waited = 0;
-        while (done !== 1'b1 && waited < TimeoutCycles) begin
-            @(negedge clk);
-            waited++;
-        end
-        if (done !== 1'b1)
-            fail($sformatf("done still %b %0d cycles after reset release", done, cycles));
-        else if (late_channel < 0 && cycles != DoneCycle)
-            fail($sformatf("done after %0d cycles, expected %0d", cycles, DoneCycle));
-    endtask
-
     // Check every code after done
     task automatic check_codes();
         int expected;
@@ -277,9 +157,9 @@ module jonto_quad_cal_tb;
         #5;
     endtask
 
-    // Trim all four channels at once
-    task automatic calibrate(input real offset0, input real offset1, input real offset2, input real offset3,
-                             input int threshold, input int hysteresis);
+    // Set the offsets and pins, then reset the logic
+    task automatic start_calibration(input real offset0, input real offset1, input real offset2, input real offset3,
+                                     input int threshold, input int hysteresis);
         offset_mv[0] = offset0;
         offset_mv[1] = offset1;
         offset_mv[2] = offset2;
@@ -287,34 +167,22 @@ module jonto_quad_cal_tb;
         thr          = threshold;
         hyst_pin     = hysteresis;
         reset_logic();
+    endtask
+
+    // Trim all four channels at once
+    task automatic calibrate(input real offset0, input real offset1, input real offset2, input real offset3,
+                             input int threshold, input int hysteresis);
+        start_calibration(offset0, offset1, offset2, offset3, threshold, hysteresis);
         wait_done();
         check_codes();
     endtask
-
-    // Random offset kept away from the decision points
-    function automatic real random_offset();
-        real offset;
-        real point;
-        offset = ($random(seed) % 10000) / 100.0;
-        for (int c = 0; c < 64; c++) begin
-            point = (2 * c - 64) * chain[0].model.dac_step_mv;
-            if (offset > point - DecisionGuard && offset < point + DecisionGuard) offset = point + 2.0 * DecisionGuard;
-        end
-        return offset;
-    endfunction
 
     // Keep one channel in its release phase past the others, then let it finish
     task automatic late_case(input int channel);
         logic [Channels-1:0] own_done;
 
         begin_case($sformatf("channel_%0d_late", channel));
-        offset_mv[0] = code_centre(5);
-        offset_mv[1] = code_centre(27);
-        offset_mv[2] = code_centre(40);
-        offset_mv[3] = code_centre(61);
-        thr          = 2;
-        hyst_pin     = 3;
-        reset_logic();
+        start_calibration(code_centre(5), code_centre(27), code_centre(40), code_centre(61), 2, 3);
 
         // The force stands for a channel that finishes later than the others
         wait (cycles == DoneCycle - 2);
@@ -403,31 +271,13 @@ module jonto_quad_cal_tb;
 
         // Second reset during the search with new offsets
         begin_case("reset_in_search");
-        offset_mv[0] = code_centre(7);
-        offset_mv[1] = code_centre(12);
-        offset_mv[2] = code_centre(44);
-        offset_mv[3] = code_centre(58);
-        thr          = 0;
-        hyst_pin     = 0;
-        reset_logic();
+        start_calibration(code_centre(7), code_centre(12), code_centre(44), code_centre(58), 0, 0);
         wait (cycles == 30);
-        offset_mv[0] = code_centre(58);
-        offset_mv[1] = code_centre(1);
-        offset_mv[2] = code_centre(31);
-        offset_mv[3] = code_centre(9);
-        reset_logic();
-        wait_done();
-        check_codes();
+        calibrate(code_centre(58), code_centre(1), code_centre(31), code_centre(9), 0, 0);
 
         // Hit on one channel while hold is high, timed so that an uncut pulse would keep bit 4
         begin_case("hit_during_search");
-        offset_mv[0] = code_centre(37);
-        offset_mv[1] = code_centre(37);
-        offset_mv[2] = code_centre(37);
-        offset_mv[3] = code_centre(37);
-        thr          = 0;
-        hyst_pin     = 0;
-        reset_logic();
+        start_calibration(code_centre(37), code_centre(37), code_centre(37), code_centre(37), 0, 0);
         wait (cycles == 23);
         @(negedge clk);
         chain[2].model.hit(100.0);
