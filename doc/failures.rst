@@ -419,4 +419,40 @@ Macro deck too slow for the CPU budget
    The logic's code models lower the step tolerance to 1, and ``xtrtol=7`` cut the channel deck
    from 13,105 to 8,668 time points with the same figures. Stopping the clock six cycles after
    ``done`` removes about 80 clock cycles. The first 28 ns of the run still took 3,500 time
-   points while the supply pins rang against the die.
+   points while the supply pins rang against the die, and with ``xtrtol=7`` the run stopped
+   with "Timestep too small" at 8.30 us, during the search. Damped decoupling on each supply pair
+   of the macro fixed both. The runs at typical, each with
+   ``signoff sim signoff/jonto.toml quad --corner typical`` on a variant of the deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Time points
+        - CPU
+        - Figures
+      * - KLU, no decoupling
+        - 22,083
+        - 18.2 min
+        - hits 4, crosstalk 0.133 %
+      * - KLU and ``xtrtol=7``, no decoupling
+        - void
+        - 10.8 min to the stop
+        - none
+      * - KLU, decoupling
+        - not counted
+        - 17.5 min
+        - hits 4, crosstalk 0.041 %
+      * - KLU and ``xtrtol=7``, decoupling (kept)
+        - 10,840
+        - 11.5 min
+        - hits 4, crosstalk 0.037 %
+
+   The crosstalk fell with the decoupling because the pins no longer ring after each hit.
+
+Repeated time point in the macro waveform
+   The first ``quad`` run at slow_hot ended without figures because its waveform held two rows at
+   5.876 us with the same time, which the waveform reader refused as time that does not increase.
+   The logic's event steps can write a second row at one time. The reader now keeps the last row
+   of a repeated time and still refuses time that goes back. The same waveform then gave four
+   hits and 0.038 % crosstalk.

@@ -150,7 +150,35 @@ the flow's own reports. The stock flow's `make lvs` fails as installed, so it is
 the routed logic has no LVS. The flow times `rst_n` as an input from the clock's domain, because
 the logic does not synchronise its release.
 
-## Ports
+## Four-channel macro
+
+`spice/jonto_quad.spice` places four channels, each with its own drawn preamplifier pair, around
+the central bias `quad_bias`, which sources 20 uA into each channel's `iref` and sinks 20 uA from
+each driver's reference diode through cascoded mirrors. Each reference line ends on a 2 pF
+capacitor at the channel. `jonto_quad_cal` runs four `jonto_cal` searches on one clock and raises
+`done` once all four have ended, so `done` comes at the same 58 cycles as for one channel. Each
+channel's `tot` drives its CMOS pin and an `slvs_driver`: a 2 mA PMOS source mirrored from the
+driver's reference, an H-bridge of four NMOS switches with overlapping gate drive so the source
+never stops, and a replica of the low switch whose amplifier holds the low pin at vddo/12
+(100 mV at 1.2 V) at every corner. Every preamplifier pair returns to its own ground pin
+`vss_pre0` to `vss_pre3`, the discriminators' output inverters sit on `vddd` and `vssd`, and the
+drivers on `vddo` and `vsso`, so a channel in overload does not move the other wires' reference.
+
+| Port | Direction | Description |
+|---|---|---|
+| `in0` to `in3` | input | four wires, 60 pF each, returning to the detector's ground |
+| `iref` | input | 20 uA reference current, sunk into the chip |
+| `clk`, `rst_n` | input | as for the channel, shared by the four channels |
+| `thr[3:0]`, `hyst_pin[1:0]` | input | shared by the four channels |
+| `tot0` to `tot3` | output | CMOS time-over-threshold pulses on `vddd`, 1 pF each |
+| `out_p0` to `out_p3`, `out_n0` to `out_n3` | output | SLVS-400, `out_p` above `out_n` while `tot` is high, into 100 Ohm at the receiver and 2 pF a pin |
+| `done` | output | high once all four trims are loaded |
+| `vdda`, `vss` | supply | channels and central bias, 1.14 to 1.26 V |
+| `vss_pre0` to `vss_pre3` | supply | ground of each preamplifier pair |
+| `vddd`, `vssd` | supply | discriminator output inverters and the logic's levels |
+| `vddo`, `vsso` | supply | SLVS drivers |
+
+## Ports of the channel
 
 | Port | Direction | Description |
 |---|---|---|
@@ -190,15 +218,15 @@ between the two decks at any corner was 0.153 mV, against 1.6 mV between the two
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `preamp_pair`, `shaper_amp`, `discriminator`, `trim_dac`, `bias` |
+| `xschem/` | leaf cells: `preamp_pair`, `shaper_amp`, `discriminator`, `trim_dac`, `bias`, and the macro's `quad_bias` and `slvs_driver` |
 | `layout/` | the Magic script that draws `preamp_pair`, and the KLayout step that adds the resistor marker |
-| `spice/` | the hand-written chain (`jonto_shaper.spice`, `jonto_channel.spice`) and the logic wrapper for d_cosim |
-| `rtl/` | calibration logic `jonto_cal.sv` and its d_cosim top level |
+| `spice/` | the hand-written chain (`jonto_shaper.spice`, `jonto_channel.spice`), the macro (`jonto_quad.spice`) and the logic wrappers for d_cosim |
+| `rtl/` | calibration logic `jonto_cal.sv`, the macro's `jonto_quad_cal.sv`, and their d_cosim top levels |
 | `model/` | the real-number channel model |
-| `tb/` | the logic testbench, its reset test and the model's pulse testbench |
+| `tb/` | the logic testbenches of one and four channels, their reset tests, their shared checks and the model's pulse testbench |
 | `flow/` | the OpenROAD flow of the calibration logic: configuration, constraints and the script |
 | `benches/` | ngspice testbenches, their post-processing scripts and the `calibration`, `model` and `logic` commands |
-| `tools/` | waveform measurements and model fits shared by the scripts, the model records and the plot scripts |
+| `tools/` | waveform measurements and model fits shared by the scripts, the finger merge of the extracted pair, the model records and the plot scripts |
 | `signoff/` | sign-off configurations of the channel and of the drawn pair, the locked limits and `pending` |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `doc/` | datasheet, design review, design failures, crossing runs, plots and the layout picture |
