@@ -8,29 +8,26 @@ JONTO trim of one seed with the calibration logic
 xchan in iref tot cmp t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 s2p s2n vdd 0 0 vdd 0 jonto_channel
 xlogic clk rst_n cmp thr0 thr1 thr2 thr3 hyst_pin0 hyst_pin1 t0 t1 t2 t3 t4 t5 search hold hyst0 hyst1 done vdd 0 jonto_logic
 
-* Supply and reference
-* The run starts from the operating point with the supply up, where the wire node already
-* sits at its level, so the reset needs no hold for RF to charge it. The channel bench keeps
-* the supply ramp and the full hold.
-vsup vdd 0 {vdd}
+* Supply ramp and reference
+vsup vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 20u
 cwire in 0 60p
 cpad in 0 1p
 
-* Reset held over the offset sweep, released between clock edges
-vrst rst_bench 0 pwl(0 0 2.411u 0 2.412u {vdd})
+* Reset held 3 RF (60 pF + CF) after the supply settles
+vrst rst_bench 0 pwl(0 0 5.811u 0 5.812u {vdd})
 rrst rst_bench rst_n 50
 crst rst_n 0 0.5p
 
 * Bench clock, 20 MHz, 70 cycles
 * The clock starts six cycles before the reset release and stops six cycles after done, because
 * its edges cost most of the run and the logic only adds thr to the trim once done is high.
-vclk clk_bench 0 pulse(0 {vdd} 2.1u 1n 1n 24n 50n 70)
+vclk clk_bench 0 pulse(0 {vdd} 5.5u 1n 1n 24n 50n 70)
 rclk clk_bench clk 50
 cclk clk 0 0.5p
 
 * Threshold 15 until the ramp is over, then 0 to probe DAC(trim); hysteresis 0
-vthr thr_bench 0 pwl(0 {vdd} 6.8u {vdd} 6.801u 0)
+vthr thr_bench 0 pwl(0 {vdd} 10.2u {vdd} 10.201u 0)
 rthr0 thr_bench thr0 50
 rthr1 thr_bench thr1 50
 rthr2 thr_bench thr2 50
@@ -47,11 +44,11 @@ rhp1 0 hyst_pin1 50
 .param probe = {50m / abs(injection)}
 .param ramp_start = {(30 * vdd / 860 - 6m) / injection}
 .param ramp_stop = {(30 * vdd / 860 + 6m) / injection}
-iinj s2n s2p pwl(0 0 0.1u 0 0.6u {probe} 1.6u {-probe} 2.1u 0 5.6u 0 5.601u {ramp_start} 6.6u {ramp_stop} 6.601u 0)
+iinj s2n s2p pwl(0 0 1.5u 0 2.5u {probe} 4.5u {-probe} 5.5u 0 9u 0 9.001u {ramp_start} 10u {ramp_stop} 10.001u 0)
 
 * Flags for the measurement windows
-vsweep sweep 0 pwl(0 0 0.1u 0 0.101u 1 2.1u 1 2.101u 0)
-vramp ramp 0 pwl(0 0 5.6u 0 5.601u 1 6.6u 1 6.601u 0)
+vsweep sweep 0 pwl(0 0 1.5u 0 1.501u 1 5.5u 1 5.501u 0)
+vramp ramp 0 pwl(0 0 9u 0 9.001u 1 10u 1 10.001u 0)
 
 ctot tot 0 1p
 cdone done 0 1p
@@ -63,7 +60,7 @@ cdone done 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(xchan.shp) v(xchan.shn) v(xchan.dacp) v(xchan.dacn) v(tot) v(done) v(rst_n) v(sweep) v(ramp)
-tran 1n 7.1u 0 5n
+tran 1n 10.5u 0 5n
 let vd = v(xchan.shp) - v(xchan.shn)
 let dac = v(xchan.dacp) - v(xchan.dacn)
 let tot = v(tot)

@@ -456,3 +456,16 @@ Repeated time point in the macro waveform
    The logic's event steps can write a second row at one time. The reader now keeps the last row
    of a repeated time and still refuses time that goes back. The same waveform then gave four
    hits and 0.038 % crosstalk.
+
+Trim deck hung from the operating point
+   The trim deck was first changed to start from the operating point with the supply up and a
+   reset of 2.4 us. In a CI run on a clean clone, the trim of seed 14 at slow_hot (sample 2)
+   stopped using CPU at the start of its transient and stayed so for 17 minutes: a stack trace
+   showed both of ngspice's threads waiting on condition variables in the Icarus shim
+   (``run_vvp`` and ``cr_yield_to_sim``), a deadlock of the co-simulation. The same deck had run
+   ten times without it. The start from the operating point had also saved nothing (268 s against
+   272 s for seed 18 at typical), because the clock edges cost most of the run. The deck is back
+   to the supply ramp and the full reset hold, which every earlier run used, and keeps the
+   clock stop after ``done``, KLU and ``xtrtol=7``. For seeds 18 and 19 at typical, on the
+   finger-by-finger pair, it gives 0.977 and 0.422 mV of threshold error against 0.978 and
+   0.421 mV before the changes, in 140 s against 268 s each.
