@@ -514,8 +514,8 @@ HOME, run as CI runs it, then read and simulated case by case.
        benches ran several ngspice processes at once in a run that already fills the cores.
      - high
      - The pair is simulated from its netlist with parallel fingers merged, command benches run
-       one ngspice at a time, and the trim deck starts from the operating point and stops its
-       clock after ``done``.
+       one ngspice at a time, the trim deck stops its clock after ``done``, and the decks with
+       logic use KLU.
      - the CPU time that ``.ci/run`` prints
    * - 2
      - Sensitivity had 4.9 % of margin

@@ -469,3 +469,13 @@ Trim deck hung from the operating point
    clock stop after ``done``, KLU and ``xtrtol=7``. For seeds 18 and 19 at typical, on the
    finger-by-finger pair, it gives 0.977 and 0.422 mV of threshold error against 0.978 and
    0.421 mV before the changes, in 140 s against 268 s each.
+
+   The next CI run of the ramped deck hung the same way twice, both trims of seed 14 started at
+   the same moment (typical sample 2 and fast_cold sample 1), with the same stack trace. Run alone
+   from the same header, seed 14 at typical completed four times, with and without ``xtrtol``,
+   KLU and the clock stop, and gave the same threshold error within 1 uV. The deadlock is a race in
+   the simulator's Icarus shim under load, not a property of the deck. The calibration command
+   therefore watches each ngspice run: a run whose CPU count stands still over six polls 10 s
+   apart is stopped and run once more, and a second deadlock fails the bench. The whole-channel
+   and macro decks run under signoff, which has no such watch, and have not hung in any run so
+   far.

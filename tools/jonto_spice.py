@@ -3,9 +3,14 @@
 import os
 import re
 import subprocess
+import sys
+import time
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+# A run whose CPU count does not move over this many polls is taken as deadlocked
+STALLED_POLLS = 6
+POLL_SECONDS = 10.0
 
 
 class SimulationError(Exception):
@@ -45,12 +50,19 @@ def simulate(folder, title, header, cells, body, root):
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n{header}\n{cells}\n{body}\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # Run it again once if it deadlocks, because the Icarus co-simulation can hang on a loaded machine
+    for attempt in (1, 2):
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            code = run_watched(["ngspice", "-b", deck], folder, log)
+        if code is not None:
+            break
+        print(f"ngspice made no progress over {STALLED_POLLS} polls in {folder}, attempt {attempt}", file=sys.stderr)
+    else:
+        raise SimulationError(f"ngspice deadlocked twice in {folder}")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode})")
+    if code != 0:
+        raise SimulationError(f"ngspice failed in {folder} (exit {code})")
     for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small", "can not be reused", "mismatched XSPICE"):
         if marker in text:
             raise SimulationError(f"ngspice reported '{marker}' in {folder}/run.log")
@@ -63,6 +75,34 @@ def simulate(folder, title, header, cells, body, root):
             except ValueError as error:
                 raise SimulationError(f"{folder}/run.log: unreadable figure {line.strip()}") from error
     return figures
+
+
+def cpu_ticks(pid):
+    """User and system clock ticks of a running process, or None once it has gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return int(fields[11]) + int(fields[12])
+
+
+def run_watched(command, folder, log, polls=STALLED_POLLS, seconds=POLL_SECONDS):
+    """Exit code of a command, or None after killing it when its CPU count stood still over polls."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    last, still = None, 0
+    while True:
+        try:
+            return process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired:
+            pass
+        ticks = cpu_ticks(process.pid)
+        still = still + 1 if ticks is not None and ticks == last else 0
+        last = ticks
+        if still >= polls:
+            process.kill()
+            process.wait()
+            return None
 
 
 def header_for_seed(header, seed):

@@ -129,12 +129,47 @@ Run the tests of the project's own measurement, fit and model code with:
 make test
 ```
 
-`.ci/run` does both from a clean build and prints `signoff/pending` at the end. Its run on a
-clean clone of commit 8e11e3b, with an empty HOME on eight cores, took 1752 s and ended with
-`SIGNOFF OPEN` for `jonto` and `SIGNOFF PASS` for `preamp_pair`. Two longer jobs
-stay outside CI: `make records` fits the model at each corner and runs its linearity and walk
-records, and `make datasheet-plots` draws the datasheet's plots from those records and the last
-`signoff run signoff/jonto.toml`.
+`.ci/run` does both from a clean build, prints `signoff/pending` and ends with the wall time and
+the CPU time of everything it ran. CI_RUN_SENTENCE Two longer jobs stay outside CI: `make records`
+fits the model at each corner and runs its linearity and walk records, and `make datasheet-plots`
+draws the datasheet's plots from those records and the last `signoff run signoff/jonto.toml`
+(`make slvs-plot` draws the macro's SLVS outputs alone).
+
+### CI time
+
+A whole `signoff run` must fit in 120 CPU minutes, so that CI ends within its time on a two-core
+machine. Four changes keep it there with the macro:
+
+- Every bench simulates the drawn pair from `build/merged/preamp_pair.spice`. `make` extracts the
+  pair with Magic on every build (`signoff extract`) and `tools/merge_fingers.py` gives the fingers
+  that share all four terminals, model and size as one instance with `m` equal to their count,
+  which keeps each finger's junction terms and the mismatch statistics. Magic's 938 fingers
+  become 99 instances. `ng` is not used, because the kit's MOS wrapper scales fringe and junction
+  terms with it.
+- The calibration and model commands run one ngspice at a time, since signoff already fills the
+  cores with benches.
+- The trim and macro decks stop their clock six cycles after `done`, and the decks with logic
+  use KLU with the simulator's usual step tolerance (`xtrtol=7`).
+- The macro's supplies are decoupled on chip, which stopped the pins' ringing after each edge.
+  With the step tolerance this halved the macro deck's time points.
+
+The merged netlist against Magic's finger-by-finger one, each with
+`signoff sim signoff/jonto.toml BENCH --corner typical -j 1` (the finger-by-finger side from a copy
+of the configuration without the `extracted` key), before the stage-2 gain change:
+
+| Figure | Finger by finger | Merged | CPU, finger by finger | CPU, merged |
+|---|---|---|---|---|
+| `pulse.sensitivity_mv_fc` | 3.5527 | 3.5527 | 16.8 s | 7.8 s |
+| `preamp_loop.pm_deg`, `dummy_pm_deg` | 92.154, 93.427 deg | 92.154, 93.427 deg | 38.9 s | 18.7 s |
+| `supply.supply_rejection_db`, `ripple_margin_mv` | -26.897 dB, 7.9201 mV | -26.897 dB, 7.9203 mV | 69.4 s | 29.0 s |
+
+The CPU times were taken beside other runs on the same machine, so they compare roughly.
+`signoff run signoff/preamp_pair.toml` matches the merged netlist against the schematic (LVS) and
+against Magic's capacitance, and passed.
+
+Note that signoff starts the benches in the order of the rows that need them, with the locked rows
+first, so the `quad` decks start after the channel's locked benches although `quad` is listed
+first among the benches. `quad_function` is the last locked row.
 
 ### Channel model, logic and flow
 
