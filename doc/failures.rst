@@ -475,7 +475,11 @@ Trim deck hung from the operating point
    from the same header, seed 14 at typical completed four times, with and without ``xtrtol``,
    KLU and the clock stop, and gave the same threshold error within 1 uV. The deadlock is a race in
    the simulator's Icarus shim under load, not a property of the deck. The calibration command
-   therefore watches each ngspice run: a run whose CPU count stands still over six polls 10 s
-   apart is stopped and run once more, and a second deadlock fails the bench. The whole-channel
+   therefore watches each ngspice run: a run whose CPU count stands still over six polls 5 s
+   apart is stopped and run again, up to four times, after which the bench fails. In the next CI
+   run the trim of seed 5 at typical deadlocked twice in a row, so the command now also gives the
+   logic a link of its own in each run folder, as signoff does for the decks it runs, and allows
+   four attempts. Run alone, that trim gave the same threshold error with the link as without it
+   (0.4925 mV). The whole-channel
    and macro decks run under signoff, which has no such watch, and have not hung in any run so
    far.

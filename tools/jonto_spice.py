@@ -10,7 +10,9 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 # A run whose CPU count does not move over this many polls is taken as deadlocked
 STALLED_POLLS = 6
-POLL_SECONDS = 10.0
+POLL_SECONDS = 5.0
+ATTEMPTS = 4
+COSIM = re.compile(r'sim_args=\["([^"]+\.vvp)"\]')
 
 
 class SimulationError(Exception):
@@ -47,18 +49,27 @@ def simulate(folder, title, header, cells, body, root):
     """Run one deck in its own folder and return its printed figures."""
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder, root)
+
+    # Give the logic a link of its own in the run folder, as signoff does for its decks
+    match = COSIM.search(body)
+    if match:
+        link = os.path.join(folder, "cosim.vvp")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(match.group(1), link)
+        body = body.replace(match.group(0), 'sim_args=["./cosim.vvp"]')
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n{header}\n{cells}\n{body}\n")
-    # Run it again once if it deadlocks, because the Icarus co-simulation can hang on a loaded machine
-    for attempt in (1, 2):
+    # Run it again if it deadlocks, because the Icarus co-simulation can hang on a loaded machine
+    for attempt in range(1, ATTEMPTS + 1):
         with open(os.path.join(folder, "run.log"), "w") as log:
             code = run_watched(["ngspice", "-b", deck], folder, log)
         if code is not None:
             break
         print(f"ngspice made no progress over {STALLED_POLLS} polls in {folder}, attempt {attempt}", file=sys.stderr)
     else:
-        raise SimulationError(f"ngspice deadlocked twice in {folder}")
+        raise SimulationError(f"ngspice deadlocked {ATTEMPTS} times in {folder}")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
     if code != 0:
