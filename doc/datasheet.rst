@@ -559,6 +559,45 @@ transistors' six-charge figure does.
    Rise of ``tot`` after the charge against charge at a 2 fC-equivalent threshold (model, fitted
    at each corner).
 
+Four-channel macro
+------------------
+
+``jonto_quad`` (``spice/jonto_quad.spice``) places four channels, each with its own drawn
+preamplifier pair, around one central bias, and gives each channel an SLVS output driver beside
+its CMOS ``tot``. The four calibrations run at once from one clock, so ``done`` comes at the same
+58 cycles as for one channel.
+
+.. code-block:: text
+
+    in0 ──► jonto_channel 0 ─ tot0 ─┬──────────────────────────► tot0 (CMOS, vddd)
+             ▲ vss_pre0             └─► slvs_driver 0 ──────────► out_p0, out_n0
+    in1..in3 ──► channels 1 to 3, the same                            ▲ vddo, vsso
+    iref ─► quad_bias ─► 20 uA into each channel's iref, a reference to each driver
+    clk, rst_n, thr[3:0], hyst_pin[1:0] ─► jonto_quad_cal ─► trim, search, hold, hyst; done
+                                                 ▲ cmp0..cmp3
+
+The central bias (``xschem/quad_bias.sch``) mirrors the 20 uA reference through low-voltage
+cascode mirrors with L = 2 um, sourcing 20 uA into each channel's ``iref`` pin and sinking 20 uA
+from each driver's reference diode. Each line runs on its own and ends on a 2 pF capacitor at
+the receiving channel, so a channel that moves its ``iref`` node does not reach the others.
+
+The SLVS driver (``xschem/slvs_driver.sch``) steers a 2 mA PMOS source, mirrored 100:1 from its
+reference, through an H-bridge of four NMOS switches into the 100 Ohm termination at the
+receiver. The predriver turns each switch on before its partner turns off, so the source never
+stops and the ``vddo`` current stays nearly constant. The low switches set the common mode. A
+replica of one low switch carries a twentieth of the bridge current, and an amplifier drives the
+low switches' gate supply so that the replica's drain sits at vddo/12, 100 mV at 1.2 V. The low
+pin therefore stays near 100 mV and the high pin near 300 mV at every corner, although the
+switches' on-resistance moves by a factor of 1.6.
+
+Each preamplifier pair returns to its own ground pin (``vss_pre0`` to ``vss_pre3``), because a
+millivolt between the on-chip ground and the detector's ground puts 0.06 fC into each 60 pF
+wire. The discriminators' output inverters sit on ``vddd`` and ``vssd`` and the drivers on
+``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors damped by a
+series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
+
+MACRO_RESULTS_PLACEHOLDER
+
 Layout
 ------
 

@@ -457,29 +457,23 @@ Repeated time point in the macro waveform
    of a repeated time and still refuses time that goes back. The same waveform then gave four
    hits and 0.038 % crosstalk.
 
-Trim deck hung from the operating point
-   The trim deck was first changed to start from the operating point with the supply up and a
-   reset of 2.4 us. In a CI run on a clean clone, the trim of seed 14 at slow_hot (sample 2)
-   stopped using CPU at the start of its transient and stayed so for 17 minutes: a stack trace
-   showed both of ngspice's threads waiting on condition variables in the Icarus shim
-   (``run_vvp`` and ``cr_yield_to_sim``), a deadlock of the co-simulation. The same deck had run
-   ten times without it. The start from the operating point had also saved nothing (268 s against
-   272 s for seed 18 at typical), because the clock edges cost most of the run. The deck is back
-   to the supply ramp and the full reset hold, which every earlier run used, and keeps the
+Calibration's logic not found in a clone with capitals in its path
+   In CI runs on clean clones under ``/work/ciA`` and ``/work/ciB``, trims stopped using CPU at the
+   start of their transient, and a stack trace showed both of ngspice's threads waiting in the
+   Icarus shim (``run_vvp`` and ``cr_yield_to_sim``). In a third clone the trims instead failed
+   with "mismatched XSPICE/co-simulator input counts: 9/0". The run logs held the cause:
+   ``/work/cic/main/build/rtl/jonto_cal_cosim.vvp: Unable to open input file``. ngspice lowercases
+   the path in ``sim_args``, so the calibration command, which gave the logic by its absolute path,
+   found no logic wherever the project's path held a capital, and the shim then hung or saw no
+   ports. The decks that signoff runs were not touched, because signoff links the logic into each
+   run folder under a lowercase name. The calibration command now does the same, reports "Unable
+   to open input file" as a failed run, and stops a run whose CPU count stands still over six polls
+   5 s apart instead of waiting for the bench's time-out. From a clone under ``/work/ciC``, the
+   trim of seed 14 at typical then gave 0.3285 mV, as it did from the project's own folder.
+
+   The trim deck had also been changed to start from the operating point with a reset of 2.4 us.
+   That saved nothing (268 s against 272 s for seed 18 at typical), because the clock edges cost
+   most of the run, so the deck is back to the supply ramp and the full reset hold. It keeps the
    clock stop after ``done``, KLU and ``xtrtol=7``. For seeds 18 and 19 at typical, on the
    finger-by-finger pair, it gives 0.977 and 0.422 mV of threshold error against 0.978 and
    0.421 mV before the changes, in 140 s against 268 s each.
-
-   The next CI run of the ramped deck hung the same way twice, both trims of seed 14 started at
-   the same moment (typical sample 2 and fast_cold sample 1), with the same stack trace. Run alone
-   from the same header, seed 14 at typical completed four times, with and without ``xtrtol``,
-   KLU and the clock stop, and gave the same threshold error within 1 uV. The deadlock is a race in
-   the simulator's Icarus shim under load, not a property of the deck. The calibration command
-   therefore watches each ngspice run: a run whose CPU count stands still over six polls 5 s
-   apart is stopped and run again, up to four times, after which the bench fails. In the next CI
-   run the trim of seed 5 at typical deadlocked twice in a row, so the command now also gives the
-   logic a link of its own in each run folder, as signoff does for the decks it runs, and allows
-   four attempts. Run alone, that trim gave the same threshold error with the link as without it
-   (0.4925 mV). The whole-channel
-   and macro decks run under signoff, which has no such watch, and have not hung in any run so
-   far.

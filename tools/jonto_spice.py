@@ -3,15 +3,13 @@
 import os
 import re
 import subprocess
-import sys
 import time
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-# A run whose CPU count does not move over this many polls is taken as deadlocked
+# A run whose CPU count does not move over this many polls is taken as hung
 STALLED_POLLS = 6
 POLL_SECONDS = 5.0
-ATTEMPTS = 4
 COSIM = re.compile(r'sim_args=\["([^"]+\.vvp)"\]')
 
 
@@ -50,7 +48,7 @@ def simulate(folder, title, header, cells, body, root):
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder, root)
 
-    # Give the logic a link of its own in the run folder, as signoff does for its decks
+    # Link the logic into the run folder, because ngspice lowercases the path in sim_args
     match = COSIM.search(body)
     if match:
         link = os.path.join(folder, "cosim.vvp")
@@ -61,20 +59,17 @@ def simulate(folder, title, header, cells, body, root):
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n{header}\n{cells}\n{body}\n")
-    # Run it again if it deadlocks, because the Icarus co-simulation can hang on a loaded machine
-    for attempt in range(1, ATTEMPTS + 1):
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            code = run_watched(["ngspice", "-b", deck], folder, log)
-        if code is not None:
-            break
-        print(f"ngspice made no progress over {STALLED_POLLS} polls in {folder}, attempt {attempt}", file=sys.stderr)
-    else:
-        raise SimulationError(f"ngspice deadlocked {ATTEMPTS} times in {folder}")
+    # Stop a run that hangs, as the co-simulation does when its logic cannot be loaded
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        code = run_watched(["ngspice", "-b", deck], folder, log)
+    if code is None:
+        raise SimulationError(f"ngspice made no progress over {STALLED_POLLS} polls in {folder}")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
     if code != 0:
         raise SimulationError(f"ngspice failed in {folder} (exit {code})")
-    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small", "can not be reused", "mismatched XSPICE"):
+    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small", "can not be reused", "mismatched XSPICE",
+                   "Unable to open input file"):
         if marker in text:
             raise SimulationError(f"ngspice reported '{marker}' in {folder}/run.log")
     figures = {}
