@@ -596,7 +596,104 @@ wire. The discriminators' output inverters sit on ``vddd`` and ``vssd`` and the 
 ``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors damped by a
 series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
 
-MACRO_RESULTS_PLACEHOLDER
+Macro results
+~~~~~~~~~~~~~
+
+These figures come from the CI run of commit 7745d04 on a clean clone (``.ci/run``, eight cores).
+The ``quad`` deck simulates the whole macro with its logic at each corner: the four channels with
+their extracted pairs, the central bias, the four drivers and the decoupling, with every supply
+and ground pin through 1 nH and 0.2 Ohm and 100 Ohm with 2 pF on each SLVS pair. After the supply
+ramp, the reset hold and the four searches, it puts 100 fC on channel 1 alone, then 100 fC on
+channel 3 at the instant of 5 fC on channel 0, then 20 fC on channel 2 alone, then 2 pC on
+channel 1. The driver and bias rows come from their own decks on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10
+
+   * - Row (bench)
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+     - slow_cold
+   * - Channels with one SLVS pulse for each own charge and none other (``quad``)
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - Reset release to ``done``, us (``quad``)
+     - at most 4
+     - 2.894
+     - 2.894
+     - 2.894
+     - 2.894
+   * - Crosstalk of 100 fC to the other discriminator inputs, % (``quad``)
+     - at most 1
+     - 0.037
+     - 0.038
+     - 0.043
+     - 0.066
+   * - Pulses on channels 0, 2 and 3 after 2 pC on channel 1 (``quad``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``vdda`` and ``vddo`` current at rest, mA (``quad``, reported)
+     - none
+     - 16.64, 8.77
+     - 16.07, 8.68
+     - 17.42, 8.86
+     - 15.50, 8.70
+   * - SLVS differential output, smallest and largest, mV (``slvs``)
+     - 140 to 270
+     - 199.4, 204.0
+     - 198.1, 202.7
+     - 200.7, 205.4
+     - 198.0, 202.8
+   * - SLVS common mode, lowest and highest, mV (``slvs``)
+     - 150 to 250
+     - 199.4, 216.2
+     - 198.7, 213.6
+     - 201.1, 218.6
+     - 199.7, 217.5
+   * - SLVS 20 to 80 % edge, ns (``slvs``)
+     - at most 1
+     - 0.361
+     - 0.391
+     - 0.338
+     - 0.428
+   * - SLVS width against ``tot``, ns (``slvs``)
+     - within 0.5
+     - -0.018
+     - 0.003
+     - -0.025
+     - -0.023
+   * - Replica loop phase margin, deg (``slvs_loop``)
+     - at least 55
+     - 86.5
+     - 88.7
+     - 83.9
+     - 85.1
+   * - Central bias mirror error, % (``quad_bias``)
+     - within 2
+     - 0.37
+     - -0.27
+     - 0.78
+     - -0.12
+
+The common mode is highest just after an edge, because the replica amplifier's output droops by
+8 to 15 mV while the low gates charge and recovers in about 100 ns. The ``vddo`` current of
+8.7 mA is the four drivers at 2.2 mA each. With the channels at 4.14 mA and the central bias,
+the macro draws 25.4 mA at typical, 30.5 mW, or 7.6 mW a channel.
+
+.. figure:: figures/slvs_outputs.png
+
+   SLVS outputs of channel 0 (5 fC) and channel 3 (100 fC), hit at the same instant, at typical,
+   from the ``quad`` deck of the same run. The pulse width carries the charge.
+
 
 Layout
 ------

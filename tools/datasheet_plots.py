@@ -297,13 +297,13 @@ def read_slvs_outputs(signoff):
 def plot_slvs_outputs(columns, label, out):
     time = columns["time"]
     hit = time[np.argmax(np.abs(columns["iin3"]) > 1e-8)]
-    window = (time >= hit - 50e-9) & (time <= hit + 450e-9)
+    window = (time >= hit - 20e-9) & (time <= hit + 120e-9)
     figure, axes = new_figure()
     for name, text in (("vod0", "channel 0, 5 fC"), ("vod3", "channel 3, 100 fC")):
         axes.plot((time[window] - hit) * 1e9, columns[name][window] * 1e3, label=text)
     axes.set_xlabel("time after the charge (ns)")
     axes.set_ylabel("out_p - out_n (mV)")
-    axes.set_title(f"SLVS outputs of two coincident hits, typical ({label})")
+    axes.set_title(f"SLVS outputs, typical ({label})")
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, out, "slvs_outputs.png")

@@ -38,58 +38,74 @@ One channel:
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jonto.toml -j 6` of commit 637a17d, on
-2026-12-23, at the four corners of the specification: typical (tt, 1.2 V, 27 C), slow_hot (ss,
-1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C), with the
-resistor and capacitor corners following the transistors. In the Source column, "extracted pair"
-means transistors with the preamplifier pair from its extracted layout (capacitance only) and
-every other block from its schematic, "schematic" a block bench without the pair, "model" the
-channel model fitted at that corner in the same run, and "Icarus" and "OpenROAD" the logic's own
-tools. `signoff` marks the transistor rows "on the schematic" because the other blocks are not
-drawn. The worst corner is named in parentheses. The datasheet in `doc/` gives every corner.
+Every figure below comes from the CI run of commit 7745d04 on a clean clone (`.ci/run`, eight
+cores, 2026-12-24), at the four corners of the specification: typical (tt, 1.2 V, 27 C), slow_hot
+(ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C), with the
+resistor and capacitor corners following the transistors. The threshold error is the exception:
+that run could not open the calibration's logic (the Design failures page says why), so its
+figures come from `signoff sim signoff/jonto.toml calibration --corner CORNER` of commit c4c06b5,
+whose circuits are the same. In the Source column, "extracted pair" means transistors with the
+preamplifier pair from its extracted layout (capacitance only, parallel fingers merged) and every
+other block from its schematic, "schematic" a block bench without the pair, "model" the channel
+model fitted at that corner in the same run, and "Icarus" and "OpenROAD" the logic's own tools.
+`signoff` marks the transistor rows "on the schematic" because the other blocks are not drawn.
+The worst corner is named in parentheses. The datasheet in `doc/` gives every corner.
 
 | Row | Source | Limit | Typical | Worst corner |
 |---|---|---|---|---|
-| Sensitivity at the shaper output (`pulse`) | extracted pair | 3 to 5 mV/fC | 3.55 mV/fC | 3.15 mV/fC (slow_hot) |
-| Peaking time (`pulse`) | extracted pair | at most 25 ns | 18.8 ns | 22.2 ns (slow_hot) |
-| Linearity, 5 to 100 fC (`linearity`) | extracted pair | at most 3 % | 0.15 % | 0.90 % (slow_cold) |
+| Sensitivity at the shaper output (`pulse`) | extracted pair | 3 to 5 mV/fC | 3.89 mV/fC | 3.45 (slow_hot) and 4.26 mV/fC (fast_cold) |
+| Peaking time (`pulse`) | extracted pair | at most 25 ns | 19.0 ns | 22.3 ns (slow_hot) |
+| Linearity, 5 to 100 fC (`linearity`) | extracted pair | at most 3 % | 0.16 % | 0.91 % (slow_cold) |
 | Six charges, six ordered pulses (`linearity`) | extracted pair | 6 | 6 | typical only |
 | DAC span (`dac`) | schematic | at least 80 mV | 87.9 mV | 83.5 mV (slow_hot) |
 | Preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 92.2 deg | 91.9 deg (fast_cold) |
 | Dummy preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 93.4 deg | 92.2 deg (fast_cold) |
-| Shaper differential phase margin (`shaper_loop`) | schematic | at least 55 deg | 76.1 deg | 73.8 deg (fast_cold) |
-| Shaper CMFB phase margin (`shaper_loop`) | schematic | at least 55 deg | 64.8 deg | 62.0 deg (fast_cold) |
-| Threshold error after calibration, two worst of 30 seeds (`calibration`) | extracted pair | at most 3 mV | 0.98 mV | 1.19 mV (fast_cold) |
+| Shaper differential phase margin (`shaper_loop`) | schematic | at least 55 deg | 76.2 deg | 74.0 deg (fast_cold) |
+| Shaper CMFB phase margin (`shaper_loop`) | schematic | at least 55 deg | 64.7 deg | 61.9 deg (fast_cold) |
+| Threshold error after calibration, two worst of 30 seeds (`calibration`) | extracted pair | at most 3 mV | 0.49 mV | 1.15 mV (slow_hot) |
 | Reset release to `done` (`channel`) | extracted pair | at most 4 us | 2.89 us | 2.89 us (every corner) |
 | 5 fC and 100 fC after `done`, one pulse each (`channel`) | extracted pair | 2 | 2 | 2 (every corner) |
 | Idle supply current (`channel`) | extracted pair | at most 5 mA | 4.14 mA | typical only |
-| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | extracted pair | at most -6 dB | -26.9 dB | -9.3 dB (fast_cold) |
-| Margin to thr = 3 under 10 mV of ripple (`supply`) | extracted pair | at least 0 mV | 7.9 mV | 5.3 mV (slow_cold) |
+| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | extracted pair | at most -6 dB | -26.1 dB | -8.5 dB (fast_cold) |
+| Margin to thr = 3 under 10 mV of ripple (`supply`) | extracted pair | at least 0 mV | 7.9 mV | 5.0 mV (fast_cold) |
 | False pulses under that ripple (`supply`) | extracted pair | 0 | 0 | 0 (every corner) |
 | Dummy output against signal output at 100 fC (`coupling`) | extracted pair | at most 1 % | 0.33 % | 0.34 % (slow_hot) |
 | 0.5, 1 and 2 pC, one pulse each (`overload`) | extracted pair | 3 | 0 | 0 (every corner), missed |
 | 5 fC 1 us after each large charge (`overload`) | extracted pair | 3 | 3 | 3 (every corner) |
-| Model sensitivity against the transistors (`model`) | model and extracted pair | at most 5 % | 1.47 % | 1.52 % (fast_cold) |
-| Model sensitivity, own row (`model`) | model | 3 to 5 mV/fC | 3.50 mV/fC | 3.11 mV/fC (slow_hot) |
-| Failed checks and cases of the logic testbench (`logic`) | Icarus | 0, at least 64 | 0, 93 | no corner |
+| Model sensitivity against the transistors (`model`) | model and extracted pair | at most 5 % | 1.48 % | 1.48 % (typical) |
+| Model sensitivity, own row (`model`) | model | 3 to 5 mV/fC | 3.83 mV/fC | 3.40 mV/fC (slow_hot) |
+| Failed checks and cases of the logic testbenches (`logic`) | Icarus | 0, at least 64 | 0, 128 | no corner |
 | Unknown outputs after reset (`logic`) | Icarus | 0 | 0 | no corner |
 | Setup and hold slack at slow and fast, 5 % derate (`flow`) | OpenROAD | at least 0 ns | 8.84 ns, 0.093 ns | no corner |
 | Detailed-route violations (`flow`) | OpenROAD | 0 | 0 | no corner |
-| Pre-trim offset, 30 seeds (`offset`, reported) | extracted pair | none | 7.70 mV largest | typical only |
+| Four-channel macro, channels with one SLVS pulse for each own charge and none other (`quad`) | extracted pairs | 4 | 4 | 4 (every corner) |
+| Macro reset release to `done` (`quad`) | extracted pairs | at most 4 us | 2.89 us | 2.89 us (every corner) |
+| Crosstalk of 100 fC to the other discriminator inputs (`quad`) | extracted pairs | at most 1 % | 0.037 % | 0.066 % (slow_cold) |
+| Pulses on the other channels after 2 pC on channel 1 (`quad`) | extracted pairs | 0 | 0 | 0 (every corner) |
+| Macro supply current, `vdda` and `vddo` (`quad`, reported) | extracted pairs | none | 16.6 mA, 8.77 mA | typical only |
+| SLVS differential output, both states, 99 and 101 Ohm (`slvs`) | schematic | 140 to 270 mV | 199 to 204 mV | 198.0 to 205.4 mV |
+| SLVS common mode (`slvs`) | schematic | 150 to 250 mV | 199 to 216 mV | 198.7 to 218.6 mV |
+| SLVS 20 to 80 % edge (`slvs`) | schematic | at most 1 ns | 0.36 ns | 0.43 ns (slow_cold) |
+| SLVS pulse width against `tot`, 10 and 200 ns (`slvs`) | schematic | within 0.5 ns | -0.018 ns | -0.025 ns (fast_cold) |
+| Replica loop phase margin (`slvs_loop`) | schematic | at least 55 deg | 86.5 deg | 83.9 deg (fast_cold) |
+| Central bias mirror error, eight outputs (`quad_bias`) | schematic | within 2 % | 0.37 % | 0.78 % (fast_cold) |
+| Pre-trim offset, 30 seeds (`offset`, reported) | extracted pair | none | 10.37 mV largest | typical only |
 | Input noise, estimated from .noise (`noise`, stretch) | extracted pair | at most 0.6 fC | 1.09 fC | 1.19 fC (slow_hot), missed |
-| Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.81 ns | 10.58 ns (slow_cold), missed |
+| Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.39 ns | 9.97 ns (slow_hot), missed |
 
-The run ended `SIGNOFF OPEN`. Every row holds at every corner except `overload_single_pulse`:
-each large charge gives a second pulse 140 to 320 ns after the first, from the preamplifier's
-recovery after saturation. That row and the two missed stretch rows stand in `signoff/pending`.
-The three planted faults were caught: `stage1_resistor_decimal` by `sensitivity`,
-`stage2_feedback_cap_copied` by `model_sensitivity` and `code_saturation_off_by_one` by
-`logic_failures`. The run took 37 minutes on six cores while `make records` ran beside it.
+Every row holds at every corner except `overload_single_pulse`: each large charge gives a second
+pulse 140 to 320 ns after the first, from the preamplifier's recovery after saturation. That row
+and the two missed stretch rows stand in `signoff/pending`. The four planted faults were caught:
+`stage1_resistor_decimal` by `sensitivity`, `stage2_feedback_cap_copied` by `model_sensitivity`,
+`code_saturation_off_by_one` by `logic_failures` and `replica_mirror_two_units` by
+`slvs_vcm_max`. The macro's own rows and the driver and bias rows are the project's own. The
+macro's figures come from its four channels with their extracted pairs, the central bias, the
+four drivers and the logic, with every supply and ground pin through 1 nH and 0.2 Ohm.
 
-`make records` of the same commit gave the model's linearity from 5 to 100 fC in 1 fC steps
+`make records` of commit 637a17d gave the model's linearity from 5 to 100 fC in 1 fC steps
 (0.25 % at typical, 1.59 % at slow_cold) and its time walk at a 2 fC-equivalent threshold
-(8.20 ns at typical, 9.70 ns at slow_hot, so the stretch limit of 8 ns is missed there too). The
-datasheet has every corner.
+(8.20 ns at typical, 9.70 ns at slow_hot). The records were not run again after the stage-2 gain
+change.
 
 ### The drawn preamplifier pair
 
@@ -130,7 +146,11 @@ make test
 ```
 
 `.ci/run` does both from a clean build, prints `signoff/pending` and ends with the wall time and
-the CPU time of everything it ran. CI_RUN_SENTENCE Two longer jobs stay outside CI: `make records`
+the CPU time of everything it ran. Its run on a clean clone of commit 7745d04, on eight cores with an
+empty HOME, took 1368 s of wall time and 119.4 CPU minutes, with `SIGNOFF PASS` for `preamp_pair`.
+In that run the calibration command could not open its logic (the Design failures page says why)
+and its eight trims failed at once, so a whole run with the trims, which take 60 to 80 s each
+alone, costs about ten CPU minutes more, near 130. Two longer jobs stay outside CI: `make records`
 fits the model at each corner and runs its linearity and walk records, and `make datasheet-plots`
 draws the datasheet's plots from those records and the last `signoff run signoff/jonto.toml`
 (`make slvs-plot` draws the macro's SLVS outputs alone).
@@ -243,11 +263,14 @@ so count its pulses only while `done` is high.
 The `calibration` command runs the `offset` deck for seeds 1 to 30 at its corner, then trims the
 worst (sample 1) or the second worst (sample 2) seed on the same channel netlist with `thr` = 15.
 The trim deck measures its own pre-trim offset during reset, so you can check that both decks
-draw the same chip for a seed. In the run above, at typical, seed 18 gave 7.703 mV in the offset
-deck and 7.633 mV in the trim deck, and seed 19 gave 6.088 mV and 6.230 mV. The `offset` bench
-gave 7.703 mV and 6.088 mV for the same seeds. The offset deck finds the flip in 4 nA steps of
-the injected current, so its offsets come in steps of about 0.41 mV. The largest difference
-between the two decks at any corner was 0.153 mV, against 1.6 mV between the two worst seeds.
+draw the same chip for a seed. In the calibration runs above, at typical, seed 5 gave 10.367 mV
+in the offset deck and 10.176 mV in the trim deck, and seed 14 gave 9.552 mV and 9.766 mV. The
+largest difference between the two decks at any corner was 0.215 mV, against 0.36 to 1.78 mV
+between the two worst seeds. The offset deck finds the flip in 4 nA steps of the injected
+current, so its offsets come in steps of about 0.45 mV. The worst seeds were 18 and 19 before the
+pair was simulated with its fingers merged. A merged instance draws its mismatch once, with the
+sigma that its count of fingers gives, so the statistics are kept but each seed draws another
+chip.
 
 ## Project layout
 
@@ -269,7 +292,8 @@ between the two decks at any corner was 0.153 mV, against 1.6 mV between the two
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
-of the specification that is not built yet: the four-channel macro and its SLVS driver. The
-overload row is missed, and its four attempts are recorded on the Design failures page in `doc/`.
-The two stretch rows, `input_noise` and `time_walk`, are printed by every run and gate nothing.
+`signoff/pending` lists every row that is not met yet, with its figure and reason. The overload
+row is missed, and its four attempts are recorded on the Design failures page in `doc/`. The two
+stretch rows, `input_noise` and `time_walk`, are printed by every run and gate nothing. The
+four-channel logic has not been through the OpenROAD flow, which times `jonto_cal` alone. The
+macro's driver and central bias are schematics, and the macro has no layout of its own yet.
