@@ -139,7 +139,10 @@ Results
 -------
 
 Every figure in this section comes from one ``signoff run signoff/jonto.toml -j 6`` of commit
-637a17d on 2026-12-23, unless it names another run. The preamplifier pair is simulated from its
+637a17d on 2026-12-23, unless it names another run. That commit predates the tenth more stage-2
+gain and the merged pair netlist, so sensitivity, supply rejection and the pre-trim offsets are
+higher today. The README's results table gives every row from the CI run of commit 7745d04, and
+the four-channel macro section below gives the macro's rows from the same run. The preamplifier pair is simulated from its
 extracted layout (capacitance only) and every other block from its schematic. Rows marked model
 come from the channel model fitted at that corner in the same run, and the logic rows from Icarus
 and OpenROAD. The run ended ``SIGNOFF OPEN``: every row holds at every corner except
