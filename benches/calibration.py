@@ -34,14 +34,11 @@ def measure_trim(folder, vdd):
     columns = measure.read_wrdata(os.path.join(folder, "trim.dat"), required=("vd", "dac", "tot", "done", "rst_n", "sweep", "ramp"))
     time = columns["time"]
 
-    releases = measure.crossings(time, columns["rst_n"], vdd / 2, "rise")
-    dones = measure.crossings(time, columns["done"], vdd / 2, "rise")
-    if len(releases) != 1 or len(dones) != 1:
-        raise measure.MeasureError("expected one reset release and one rise of done")
+    release, done_time = measure.release_and_done(time, columns["rst_n"], columns["done"], vdd / 2)
 
     # Flip points of the triangle during reset, one from each side
     sweep_start, sweep_end = single_window(time, columns["sweep"], "offset sweep")
-    if sweep_end > releases[0]:
+    if sweep_end > release:
         raise measure.MeasureError("the offset sweep must end before the reset release")
     flips = sorted(moment for direction in ("rise", "fall")
                    for moment in measure.crossings(time, columns["tot"], vdd / 2, direction)
@@ -54,7 +51,7 @@ def measure_trim(folder, vdd):
 
     # First rise of tot on the threshold ramp after done
     ramp_start, ramp_end = single_window(time, columns["ramp"], "threshold ramp")
-    if ramp_start < dones[0]:
+    if ramp_start < done_time:
         raise measure.MeasureError("the threshold ramp starts before done")
     rises = [moment for moment in measure.crossings(time, columns["tot"], vdd / 2, "rise") if ramp_start <= moment <= ramp_end]
     if not rises:
@@ -64,7 +61,7 @@ def measure_trim(folder, vdd):
     dac_with_threshold = measure.value_at(time, columns["dac"], ramp_start - 10e-9)
     dac_trim = measure.value_at(time, columns["dac"], time[-1])
     error = (crossing - before) - (dac_with_threshold - dac_trim)
-    return {"pretrim_signed_mv": pretrim, "threshold_error_mv": error * 1e3, "done_us": (dones[0] - releases[0]) * 1e6}
+    return {"pretrim_signed_mv": pretrim, "threshold_error_mv": error * 1e3, "done_us": (done_time - release) * 1e6}
 
 
 def main():

@@ -45,11 +45,7 @@ def main():
     # Average the idle supply current over the window before the first charge
     idle_end = charges[0][1] - 20e-9
     idle_start = idle_end - IDLE_S
-    samples = [(t, i) for t, i in zip(time, columns["idd"]) if idle_start <= t <= idle_end]
-    if len(samples) < 2:
-        raise measure.MeasureError("too few samples in the idle window")
-    area = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(samples, samples[1:]))
-    idle = abs(area / (samples[-1][0] - samples[0][0]))
+    idle = abs(measure.time_average(time, columns["idd"], idle_start, idle_end))
 
     print(f"done_us = {(done_time - release) * 1e6:.4g}")
     print(f"hits = {hits}")

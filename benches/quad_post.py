@@ -19,14 +19,6 @@ OVERLOAD_C = 1e-12
 SETTLED_SHARE = 0.01
 
 
-def average(time, values, start, stop):
-    samples = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
-    if len(samples) < 2:
-        raise measure.MeasureError("too few samples in an averaging window")
-    area = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(samples, samples[1:]))
-    return area / (samples[-1][0] - samples[0][0])
-
-
 def settled_from(time, deviation, start, stop, limit):
     """First moment after start from which deviation stays within limit until stop."""
     moment = None
@@ -121,8 +113,8 @@ def main():
 
     # Average the supply currents before the first charge
     idle_end = first - 20e-9
-    idd_a = abs(average(time, columns["idd_a"], idle_end - IDLE_S, idle_end))
-    idd_o = abs(average(time, columns["idd_o"], idle_end - IDLE_S, idle_end))
+    idd_a = abs(measure.time_average(time, columns["idd_a"], idle_end - IDLE_S, idle_end))
+    idd_o = abs(measure.time_average(time, columns["idd_o"], idle_end - IDLE_S, idle_end))
 
     print(f"done_us = {(done_time - release) * 1e6:.4g}")
     print(f"hits = {hits}")

@@ -175,3 +175,11 @@ def test_release_and_done_rejects_second_release():
     done = [1.2 if t >= 70e-9 else 0.0 for t in time]
     with pytest.raises(measure.MeasureError):
         measure.release_and_done(time, rst_n, done, 0.6)
+
+
+def test_time_average_of_a_step_and_a_short_window():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 0.0, 4.0, 4.0]
+    assert measure.time_average(time, values, 0.0, 3.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, values, 0.5, 0.9)

@@ -175,3 +175,12 @@ def release_and_done(time, rst_n, done, level):
     if dones[0] < releases[0]:
         raise MeasureError("done rose before the reset release")
     return releases[0], dones[0]
+
+
+def time_average(time, values, start, stop):
+    """Trapezoidal mean of values over [start, stop]."""
+    samples = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(samples) < 2:
+        raise MeasureError("too few samples in an averaging window")
+    area = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(samples, samples[1:]))
+    return area / (samples[-1][0] - samples[0][0])
