@@ -47,9 +47,16 @@ def main():
             raise measure.MeasureError(f"the {charge * 1e15:.0f} fC pulse gives no time-over-threshold pulse")
         walk.append(rises[0] - start)
 
+    # Third lobe of the 100 fC pulse, after its negative lobe
+    last_start, last_stop = windows[-1]
+    lobe = measure.third_lobe_pct(time, columns["vdiff"], last_start, last_stop,
+                                  measure.value_at(time, columns["vdiff"], last_start - BASELINE_S))
+    print(f"linearity_post: third lobe {lobe:.4f} % of the {charges_fc[-1]:.0f} fC peak", file=sys.stderr)
+
     print(f"max_dev_pct = {measure.max_deviation_pct(charges_fc, peaks_mv):.4g}")
     print(f"ordered_hits = {hits}")
     print(f"walk_ns = {(walk[0] - walk[1]) * 1e9:.4g}")
+    print(f"third_lobe_pct = {lobe:.4g}")
     return 0
 
 

@@ -28,6 +28,7 @@ set res_size {
     RFD  {1   271}
     RB   {0.5 100}
     RLS  {1   215}
+    RFLT {0.5 100}
 }
 # cap_cmim: side (um), units, units per row
 set cap_size {
@@ -59,7 +60,7 @@ set m5_pitch_bottom 2.8
 # ground small, which matters most for the dummy, whose feedback factor moves three times
 # as much per femtofarad.
 set channel_order {
-    vss vdd ib vbp_sig vcp_sig vls_sig p1_sig rep_sig vrep_sig out_sig
+    vss vdd ib vbp_sig vcp_sig vcpd_sig vls_sig vlsd_sig p1_sig rep_sig vrep_sig out_sig
     vss g2_sig vss st1_sig vss n1_sig vss - in
 }
 set channel_slots [llength $channel_order]
@@ -314,12 +315,14 @@ proc resistors {where xe y entries} {
     set x $xe
     set cells {}
     set height 0
+    set k 0
     foreach entry $entries {
         lassign $entry inst key net_a net_b
         lassign [dict get $res_size $key] w l
         set strips [expr {int(ceil(double($l) / $strip_max))}]
         set length [expr {double($l) / $strips}]
-        box values 0 0 0 0
+        # Magic refuses a second cell of the same size placed on the first, so each starts apart
+        box values [expr {-400 - 50 * [incr k]}]um -400um [expr {-400 - 50 * $k}]um -400um
         magic::gencell sg13g2::rppd $inst w $w l [format %.3f $length] nx $strips bar 0
         lassign [bbox $inst] x0 y0 x1 y1
         set cell_w [expr {$x1 - $x0}]
@@ -467,13 +470,13 @@ set rows_n {
     {
         {
             {MRS  MR  rep_sig vrep_sig vss}
-            {MFS  MF  vls_sig rep_sig  vrep_sig}
-            {MCBS MCB vcp_sig vrep_sig vss}
-            {MCBD MCB vss     vrep_dum vcp_dum}
-            {MFD  MF  vls_dum rep_dum  vrep_dum}
+            {MFS  MF  vlsd_sig rep_sig  vrep_sig}
+            {MCBS MCB vcpd_sig vrep_sig vss}
+            {MCBD MCB vss      vrep_dum vcpd_dum}
+            {MFD  MF  vlsd_dum rep_dum  vrep_dum}
             {MRD  MR  rep_dum vrep_dum vss}
         }
-        {{rep_sig rep_dum} {vls_sig vls_dum} {vrep_sig vrep_dum} {vcp_sig vcp_dum} vss}
+        {{rep_sig rep_dum} {vlsd_sig vlsd_dum} {vrep_sig vrep_dum} {vcpd_sig vcpd_dum} vss}
         {{vrep_sig vrep_dum} {rep_sig rep_dum}}
     }
     {
@@ -548,14 +551,14 @@ lappend rows_p {
 } {
     {
         {MLSS MLS  in      vls_sig vdd}
-        {MLDS MLD  vls_sig vls_sig vdd}
-        {MCDS MCD  vcp_sig vcp_sig vdd}
-        {MCDD MCD  vdd     vcp_dum vcp_dum}
-        {MLDD MLD  vdd     vls_dum vls_dum}
+        {MLDS MLD  vlsd_sig vlsd_sig vdd}
+        {MCDS MCD  vcpd_sig vcpd_sig vdd}
+        {MCDD MCD  vdd      vcpd_dum vcpd_dum}
+        {MLDD MLD  vdd      vlsd_dum vlsd_dum}
         {MLSD MLSD vdd     vls_dum in_dum}
     }
-    {vdd {vcp_sig vcp_dum} {vls_sig vls_dum} vss {} {in in_dum}}
-    {{vls_sig vls_dum} {vcp_sig vcp_dum}}
+    {vdd {vcpd_sig vcpd_dum} {vlsd_sig vlsd_dum} vss {} {in in_dum}}
+    {{vls_sig vls_dum} {vlsd_sig vlsd_dum} {vcpd_sig vcpd_dum}}
 }
 
 # Stack rows with a tap strip below and above each
@@ -625,7 +628,9 @@ foreach where {right left} {
     set y [resistors $where $xe $y [list \
         [list XRF$S $rf out_$a $net_in] \
         [list XRLS$S RLS vrep_$a vss] \
-        [list XRB$S RB ib vbp_$a]]]
+        [list XRB$S RB ib vbp_$a] \
+        [list XRCF$S RFLT vcpd_$a vcp_$a] \
+        [list XRLF$S RFLT vlsd_$a vls_$a]]]
     set y [caps $where $xe [expr {$y + 2.0}] XCF$S $cf out_$a $net_in]
 
     # Cd exits its top plate on the first row, so that the dummy input spine is no longer

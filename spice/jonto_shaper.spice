@@ -36,12 +36,12 @@ XC3B o1n sumb cap_cmim w=10.51e-6 l=10.51e-6 m=1
 XA1 sumb suma o1p o1n vcm ib1 vdd vss shaper_amp
 
 * stage 2 input
-* C2 0.88 pF blocks DC, R4 9.09 kOhm gives R4 C2 = 8 ns (the bipolar zero)
-* The stage-2 gain R5/R4 = 5.6 is set with R4, because R5 also sets the summing-node DC level.
-XC2A o1p qa cap_cmim w=24.15e-6 l=24.15e-6 m=1
-XC2B o1n qb cap_cmim w=24.15e-6 l=24.15e-6 m=1
-XR4A qa s2p vss rppd w=1e-6 l=35.12e-6 m=1 b=0
-XR4B qb s2n vss rppd w=1e-6 l=35.12e-6 m=1 b=0
+* C2 0.92 pF blocks DC, R4 8.68 kOhm gives R4 C2 = 8 ns (the bipolar zero)
+* The stage-2 gain R5/R4 = 5.9 is set with R4, because R5 also sets the summing-node DC level.
+XC2A o1p qa cap_cmim w=24.71e-6 l=24.71e-6 m=1
+XC2B o1n qb cap_cmim w=24.71e-6 l=24.71e-6 m=1
+XR4A qa s2p vss rppd w=1e-6 l=33.54e-6 m=1 b=0
+XR4B qb s2n vss rppd w=1e-6 l=33.54e-6 m=1 b=0
 
 * stage 2 feedback
 * R5 51 kOhm sets the stage-2 gain and the summing-node DC level

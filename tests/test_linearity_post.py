@@ -12,7 +12,7 @@ FIRST_S = 100e-9
 STEP_S = 0.25e-9
 
 
-def write_wave(folder, gains_mv_fc, tot_delays_ns, tot_widths_ns, extra_tot=None):
+def write_wave(folder, gains_mv_fc, tot_delays_ns, tot_widths_ns, extra_tot=None, lobe_pct=0.0):
     lines = ["time vdiff tot iin"]
     count = int((FIRST_S + SPACING_S * len(CHARGES_FC)) / STEP_S)
     for index in range(count):
@@ -23,7 +23,11 @@ def write_wave(folder, gains_mv_fc, tot_delays_ns, tot_widths_ns, extra_tot=None
         for number, charge in enumerate(CHARGES_FC):
             start = FIRST_S + number * SPACING_S
             # 20 ns rise and 40 ns fall of the shaped pulse
-            vdiff += triangle(time, start, 20e-9, 40e-9, gains_mv_fc[number] * charge * 1e-3)
+            height = gains_mv_fc[number] * charge * 1e-3
+            vdiff += triangle(time, start, 20e-9, 40e-9, height)
+            # Negative lobe, then a small third lobe
+            vdiff += triangle(time, start + 60e-9, 30e-9, 60e-9, -0.5 * height)
+            vdiff += triangle(time, start + 150e-9, 50e-9, 100e-9, lobe_pct / 100 * height)
             current += triangle(time, start, 1e-9, 4e-9, 2 * charge * 1e-15 / 5e-9)
             rise = start + tot_delays_ns[number] * 1e-9
             if rise <= time < rise + tot_widths_ns[number] * 1e-9:
@@ -72,6 +76,21 @@ def test_double_pulse_is_not_a_hit(tmp_path):
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["ordered_hits"] == 4
+
+
+def test_third_lobe_of_the_largest_charge(tmp_path):
+    write_wave(tmp_path, [4.0] * 6, [12, 10, 8, 7, 6, 5], [20, 40, 60, 80, 100, 120], lobe_pct=0.5)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["third_lobe_pct"] == pytest.approx(0.5, rel=0.02)
+    assert figures["max_dev_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_no_third_lobe_reads_zero(tmp_path):
+    write_wave(tmp_path, [4.0] * 6, [12, 10, 8, 7, 6, 5], [20, 40, 60, 80, 100, 120])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["third_lobe_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_missing_file_fails(tmp_path):

@@ -78,6 +78,29 @@ def test_peak_returns_height_above_baseline_and_time():
     assert moment == pytest.approx(15e-9)
 
 
+def bipolar(time, lobe):
+    return [triangle(t, 10, 10, 20, 4.0) + triangle(t, 40, 10, 20, -2.0) + triangle(t, 70, 20, 40, lobe) + 0.5 for t in time]
+
+
+def test_third_lobe_is_its_share_of_the_peak():
+    time = [0.5 * index for index in range(400)]
+    assert measure.third_lobe_pct(time, bipolar(time, 0.02), 5, 199, 0.5) == pytest.approx(0.5)
+    assert measure.third_lobe_pct(time, bipolar(time, 0.08), 5, 199, 0.5) == pytest.approx(2.0)
+
+
+def test_third_lobe_below_the_baseline_is_negative():
+    time = [0.5 * index for index in range(400)]
+    values = [value - (0.04 if t >= 60 else 0.0) for t, value in zip(time, bipolar(time, 0.0))]
+    assert measure.third_lobe_pct(time, values, 5, 199, 0.5) == pytest.approx(-1.0)
+
+
+def test_third_lobe_of_a_unipolar_pulse_fails():
+    time = [0.5 * index for index in range(400)]
+    values = [triangle(t, 10, 10, 20, 4.0) for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.third_lobe_pct(time, values, 5, 199, 0.0)
+
+
 def test_unknown_direction_fails():
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1], [0, 1], 0.5, "up")

@@ -84,6 +84,18 @@ def peak(time, values, start, stop, baseline=0.0):
     return best_value - baseline, best_time
 
 
+def third_lobe_pct(time, values, start, stop, baseline):
+    """Largest rise above baseline after the negative lobe of a bipolar pulse, in % of its peak."""
+    height, peak_time = peak(time, values, start, stop, baseline)
+    if height <= 0:
+        raise MeasureError(f"no positive peak between {start} and {stop}")
+    depth, trough_time = peak(time, [-value for value in values], peak_time, stop, -baseline)
+    if depth <= 0:
+        raise MeasureError(f"no negative lobe after the peak at {peak_time}")
+    lobe, _ = peak(time, values, trough_time, stop, baseline)
+    return lobe / height * 100
+
+
 def value_at(time, values, moment):
     """Linear interpolation of values at moment."""
     if moment < time[0] or moment > time[-1]:

@@ -18,9 +18,11 @@ T {holds VGS(MR) on RLS, weak inversion} 1080 370 0 0 0.25 0.25 {}
 T {VGS/RLS sets the level shift} 910 510 0 1 0.25 0.25 {}
 T {leaves MF 0.1 V at slow_cold} 1020 130 0 0 0.25 0.25 {}
 T {1.35 pF, filters MLD, MF and RLS} 1240 140 0 0 0.25 0.25 {}
+T {RLF with CLS, keeps the vrep kick off MLS} 1000 300 0 0 0.25 0.25 {}
 T {about 20 uA for the cascode bias} 1660 410 0 0 0.25 0.25 {}
 T {strong inversion, VSG(M3) + 0.25 V} 1660 130 0 0 0.25 0.25 {}
 T {cascode gate to vdd, 4 x 0.6 pF} 1980 140 0 0 0.25 0.25 {}
+T {RCF with CCP, 0.34 us: the st1 kick through M3 stays slow} 1620 300 0 0 0.25 0.25 {}
 T {filters the diode noise with CB} 160 1160 0 0 0.25 0.25 {}
 T {vbp to vdd, 4 x 0.6 pF} 380 1160 0 0 0.25 0.25 {}
 T {20 uA into the replica} 700 1230 0 0 0.25 0.25 {}
@@ -29,9 +31,11 @@ T {holds VGS(MR) on RLS, weak inversion} 1080 1370 0 0 0.25 0.25 {}
 T {VGS/RLS sets the level shift} 910 1510 0 1 0.25 0.25 {}
 T {leaves MF 0.1 V at slow_cold} 1020 1130 0 0 0.25 0.25 {}
 T {1.35 pF, filters MLD, MF and RLS} 1240 1140 0 0 0.25 0.25 {}
+T {RLF with CLS, keeps the vrep kick off MLS} 1000 1300 0 0 0.25 0.25 {}
 T {about 20 uA for the cascode bias} 1660 1410 0 0 0.25 0.25 {}
 T {strong inversion, VSG(M3) + 0.25 V} 1660 1130 0 0 0.25 0.25 {}
 T {cascode gate to vdd, 4 x 0.6 pF} 1980 1140 0 0 0.25 0.25 {}
+T {RCF with CCP, 0.34 us: the st1 kick through M3 stays slow} 1620 1300 0 0 0.25 0.25 {}
 T {about 7 uA into the input} 2600 40 0 0 0.25 0.25 {}
 T {source, 60 x MB0, long L for low gm} 2940 40 0 0 0.25 0.25 {}
 T {PMOS cascode, wide for slow_cold headroom} 2940 160 0 0 0.25 0.25 {}
@@ -84,7 +88,8 @@ N 900 240 940 240 {}
 N 940 210 940 240 {}
 N 940 240 940 260 {}
 N 940 260 940 330 {}
-N 940 260 1360 260 {}
+N 940 260 1040 260 {}
+N 1100 260 1360 260 {}
 N 1220 0 1220 200 {}
 N 940 460 1200 460 {}
 N 1200 460 1540 460 {}
@@ -96,7 +101,8 @@ N 1540 240 1580 240 {}
 N 1580 210 1580 240 {}
 N 1580 240 1580 260 {}
 N 1580 260 1580 430 {}
-N 1580 260 2100 260 {}
+N 1580 260 1700 260 {}
+N 1760 260 2100 260 {}
 N 1960 0 1960 200 {}
 N 0 180 0 220 {}
 N 0 220 140 220 {}
@@ -121,7 +127,8 @@ N 900 1240 940 1240 {}
 N 940 1210 940 1240 {}
 N 940 1240 940 1260 {}
 N 940 1260 940 1330 {}
-N 940 1260 1360 1260 {}
+N 940 1260 1040 1260 {}
+N 1100 1260 1360 1260 {}
 N 1220 1000 1220 1200 {}
 N 940 1460 1200 1460 {}
 N 1200 1460 1540 1460 {}
@@ -133,7 +140,8 @@ N 1540 1240 1580 1240 {}
 N 1580 1210 1580 1240 {}
 N 1580 1240 1580 1260 {}
 N 1580 1260 1580 1430 {}
-N 1580 1260 2100 1260 {}
+N 1580 1260 1700 1260 {}
+N 1760 1260 2100 1260 {}
 N 1960 1000 1960 1200 {}
 N 0 220 0 1220 {}
 N 0 1220 140 1220 {}
@@ -249,11 +257,15 @@ C {lab_wire.sym} 820 360 0 0 {name=l2 sig_type=std_logic lab=rep_sig}
 C {sg13g2_pr/rppd.sym} 940 530 0 0 {name=RLSS w=1e-6 l=215e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=55.6k}
 C {lab_pin.sym} 1030 360 0 1 {name=l3 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MLDS l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1070 260 1 0 {name=RLFS w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=51.5k}
+C {lab_wire.sym} 990 260 0 0 {name=l42 sig_type=std_logic lab=vlsd_sig}
 C {sg13g2_pr/cap_cmim.sym} 1220 230 2 0 {name=CLSS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 260 0 1 {name=l4 lab=vls_sig}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 460 0 0 {name=MCBS l=0.18u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 520 0 0 {name=l5 lab=vrep_sig}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 180 0 0 {name=MCDS l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1730 260 1 0 {name=RCFS w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=51.5k}
+C {lab_wire.sym} 1650 260 0 0 {name=l40 sig_type=std_logic lab=vcpd_sig}
 C {sg13g2_pr/cap_cmim.sym} 1960 230 2 0 {name=CCPS[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 260 0 1 {name=l6 lab=vcp_sig}
 C {sg13g2_pr/rppd.sym} 140 1250 0 0 {name=RBD w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=51.5k}
@@ -266,11 +278,15 @@ C {lab_wire.sym} 820 1360 0 0 {name=l8 sig_type=std_logic lab=rep_dum}
 C {sg13g2_pr/rppd.sym} 940 1530 0 0 {name=RLSD w=1e-6 l=215e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=55.6k}
 C {lab_pin.sym} 1030 1360 0 1 {name=l9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 1180 0 0 {name=MLDD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1070 1260 1 0 {name=RLFD w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=51.5k}
+C {lab_wire.sym} 990 1260 0 0 {name=l43 sig_type=std_logic lab=vlsd_dum}
 C {sg13g2_pr/cap_cmim.sym} 1220 1230 2 0 {name=CLSD model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1260 0 1 {name=l10 lab=vls_dum}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1460 0 0 {name=MCBD l=0.18u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1520 0 0 {name=l11 lab=vrep_dum}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1180 0 0 {name=MCDD l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1730 1260 1 0 {name=RCFD w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=51.5k}
+C {lab_wire.sym} 1650 1260 0 0 {name=l41 sig_type=std_logic lab=vcpd_dum}
 C {sg13g2_pr/cap_cmim.sym} 1960 1230 2 0 {name=CCPD[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1260 0 1 {name=l12 lab=vcp_dum}
 C {lab_pin.sym} 1700 640 0 1 {name=l13 lab=vss}
