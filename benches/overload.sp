@@ -40,7 +40,7 @@ ctot tot 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tot) i(vmeas) v(xchan.out_sig) v(xchan.out_dum)
+save v(tot) i(vmeas) v(xchan.out_sig) v(xchan.out_dum) v(xchan.shp) v(xchan.shn)
 * Steps of at most 2 ns: against 0.5 ns the counts did not change and the excursions moved by
 * 0.05 % at typical, and the run took 82 s there instead of 247 s
 tran 0.5n 4.7u 0 2n
@@ -48,7 +48,8 @@ let tot = v(tot)
 let iin = i(vmeas)
 let out_sig = v(xchan.out_sig)
 let out_dum = v(xchan.out_dum)
-wrdata overload.dat tot iin out_sig out_dum
+let vd = v(xchan.shp) - v(xchan.shn)
+wrdata overload.dat tot iin out_sig out_dum vd
 .endc
 
 .end

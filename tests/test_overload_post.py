@@ -8,8 +8,8 @@ STEP_S = 1e-9
 REST_V = 0.2
 
 
-def write_wave(folder, charges, tot_pulses, dummy_dip=0.0, end_s=4.7e-6):
-    lines = ["time tot iin out_sig out_dum"]
+def write_wave(folder, charges, tot_pulses, dummy_dip=0.0, end_s=4.7e-6, bumps=(), signal_dip=0.0):
+    lines = ["time tot iin out_sig out_dum vd"]
     for index in range(int(end_s / STEP_S)):
         time = index * STEP_S
         tot = 1.2 if any(start <= time < (end if end is not None else end_s + 1) for start, end in tot_pulses) else 0.0
@@ -20,7 +20,11 @@ def write_wave(folder, charges, tot_pulses, dummy_dip=0.0, end_s=4.7e-6):
         busy = any(start <= time < start + 300e-9 for _, start in charges)
         out_sig = REST_V + (0.3 if busy else 0.0)
         out_dum = REST_V - (dummy_dip if busy else 0.0)
-        lines.append(f"{time:.6e} {tot} {current:.6e} {out_sig:.6f} {out_dum:.6f}")
+        vd = 0.3 if any(start <= time < start + 60e-9 for _, start in charges) else 0.0
+        vd += sum(height for start, end, height in bumps if start <= time < end)
+        if any(start + 300e-9 <= time < start + 500e-9 for charge, start in charges if charge > 0.1e-12):
+            out_sig -= signal_dip
+        lines.append(f"{time:.6e} {tot} {current:.6e} {out_sig:.6f} {out_dum:.6f} {vd:.6f}")
     with open(os.path.join(folder, "overload.dat"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -48,6 +52,17 @@ def test_one_pulse_per_charge(tmp_path):
     assert figures["small_charges"] == 3
     assert abs(figures["dummy_excursion_mv"] - 2.0) < 0.01
     assert abs(figures["signal_excursion_mv"] - 300.0) < 0.01
+
+
+def test_rise_after_the_pulse_and_dip_are_reported(tmp_path):
+    pulses = one_pulse_each(CHARGES)
+    bumps = [(0.2e-6 + 250e-9, 0.2e-6 + 300e-9, 0.003), (1.7e-6 + 250e-9, 1.7e-6 + 300e-9, 0.005), (1.2e-6 + 250e-9, 1.2e-6 + 300e-9, 0.009)]
+    write_wave(tmp_path, CHARGES, pulses, bumps=bumps, signal_dip=0.004)
+    code, figures = run(tmp_path)
+    assert code == 0, figures
+    # The 9 mV bump follows a small charge, so the largest after a large one is 5 mV
+    assert abs(figures["after_rise_mv"] - 5.0) < 0.01
+    assert abs(figures["signal_dip_mv"] - 4.0) < 0.01
 
 
 def test_second_pulse_after_a_large_charge_is_counted(tmp_path):
