@@ -21,6 +21,9 @@ DECKS = {
     "pulse": ("model_pulse.sp", "JONTO small and large pulse"),
 }
 FIT_LIMIT_HZ = 1e8
+# The follower's excess phase above about 50 MHz pulls a right-half-plane pole and zero far
+# outside the band into the preamplifier's fit, so its fit stops there.
+PREAMP_FIT_LIMIT_HZ = 5e7
 FIT_ERROR_LIMIT_PCT = 20.0
 SMALL_FC = 20.0
 LARGE_FC = 100.0
@@ -57,7 +60,8 @@ def fit_parameters(runs, folder):
     # Preamplifier and shaper stages from the AC table
     frequency, preamp, stage1, shaper = read_transfer(os.path.join(folder, "transfer", "transfer.dat"))
     band = frequency <= FIT_LIMIT_HZ
-    values, errors["preamp"] = fit.preamp_parameters(frequency[band], preamp[band])
+    preamp_band = frequency <= PREAMP_FIT_LIMIT_HZ
+    values, errors["preamp"] = fit.preamp_parameters(frequency[preamp_band], preamp[preamp_band])
     parameters.update(values)
     values, sign1, errors["stage1"] = fit.stage1_parameters(frequency[band], stage1[band] / preamp[band])
     parameters.update(values)

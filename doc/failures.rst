@@ -166,8 +166,68 @@ Shaper level bench slow at fast_cold
    ``op``: the same eight figures at fast_cold in 29 s for the whole bench
    (``signoff sim signoff/jonto.toml shaper_dc --corner fast_cold``).
 
-Overload recovery (row ``overload_single_pulse``, missed)
----------------------------------------------------------
+Third lobe of the bipolar pulse (row ``third_lobe``)
+----------------------------------------------------
+
+After its negative lobe the differential discriminator input rose again to about 1 % of the
+peak, 120 to 200 ns after the charge, in the linear range. The lobe scales with the charge, so
+300 and 400 fC gave a second time-over-threshold pulse with the preamplifier far from clipping.
+The linearity bench of commit 624819e, with the ``third_lobe_pct`` measurement added
+(``signoff sim signoff/jonto.toml linearity --corner CORNER``, extracted pair), gave 0.994 % at
+typical, 0.797 % at slow_hot, 1.222 % at fast_cold and 0.720 % at slow_cold against 0.2 %.
+
+Source
+   Three runs at typical with the bench's 100 fC pulse located it. The shaper's own networks
+   (the kit's rppd and cap_cmim as in the chain) with ideal amplifiers gave 0.003 % from an
+   ideal RF CF exponential of the same charge, and 0.81 % from the signal and dummy outputs
+   recorded in a transistor run with the extracted pair. The transistor shaper, in that same run,
+   gave 0.99 %. The lobe therefore comes from the preamplifier's output, and the transistor
+   shaper adds about 0.2 %. The recorded output dipped 1.0 mV (1.5 % of its 67 mV peak) below
+   rest 136 ns after the charge, which a single RF CF tail never does.
+
+   Bias nodes were then held one at a time by 1 uF in scratch copies of the netlist. On the
+   schematic, holding the PMOS cascode gate (vcp) removed the preamplifier's dip (-0.04 mV
+   instead of -0.84 mV), holding the level-shift gate (vls) halved the lobe, and holding the
+   booster output with every bias node removed the lobe altogether. The stage-1 node swings
+   81 mV at 100 fC and kicks vcp through the gate-drain capacitance of M3 (800 um), and the
+   follower output kicks vrep through that of M6, which MF passes on to vls. Each of those nodes
+   settled through a diode and its bypass capacitors in 10 to 70 ns, inside the shaper's band,
+   and the current that MLS and M4 delivered meanwhile was a second slow mode beside RF CF,
+   which one pole-zero network cannot cancel. The shaper's own pole pairs were not the cause.
+
+Attempt 1, the booster
+   Twice the booster load (MGL 200 um), twice the booster device (MG 80 um) and a longer booster
+   device (L = 0.5 um) left the lobe at 0.79, 0.80 and 0.82 % on the schematic at typical.
+
+Attempt 2, the pole-zero network
+   C1 from -10 % to +10 % moved the lobe from 0.64 to 1.04 %, because the dip is a second mode
+   and not a mistuned first one.
+
+Attempt 3, the cascode bias current
+   Half the current in the cascode bias (MCB 5 um, MCD 1.5 um) gave 0.25 %, a quarter 0.05 %,
+   but with 3.8 % and 11.6 % less gain: a slow but high-impedance vcp follows the signal through
+   the pulse and lets vrep move it through MCB. Four times the bypass on vcp gave 0.48 %.
+
+Fix
+   A 51.5 kohm rppd (the size of RB) now sits between the cascode bias diode and the M3 gates
+   with their bypass capacitors, and another between the level-shift diode and the gate of MLS
+   with CLS, in both amplifiers. Each gate now settles in 0.34 us and 0.07 us, so its share
+   reaches the shaper as a slow step that the bipolar shaping rejects, and MCB and MF no longer
+   reach the gates directly. With the cascode filter alone the schematic gave 0.016 to 0.037 %
+   at the four corners, and the extracted pair 0.017 to 0.165 %, where holding vls still
+   brought fast_cold from 0.165 to 0.011 %, so the level-shift gate got its filter too. The
+   filters cost 4.5 % of gain, which R4 (8.68 kohm) and C2 (0.92 pF) restore. The
+   linearity bench of commit 9f9ef5a gave 0.036, 0.026, 0.045 and 0.024 % at typical,
+   slow_hot, fast_cold and slow_cold, on the extracted pair. The same filters lowered the input
+   noise estimate (1.035 fC at typical against 1.09) and left the supply rejection at -9.5 dB
+   at fast_cold (``signoff sim signoff/jonto.toml preamp_loop supply coupling noise preamp_dc
+   shaper_loop``, every corner).
+
+Overload recovery (row ``overload_single_pulse``)
+-------------------------------------------------
+
+The row was missed from the first channel until the bias filters above. The notes below
+record the attempts before them.
 
 0.5, 1 and 2 pC each give a second time-over-threshold pulse 140 to 320 ns after the first, so
 ``overload.large_single`` is 0 of 3. Every 5 fC hit 1 us later is detected (``small_hits`` = 3).
@@ -210,6 +270,15 @@ Cause and next step
    output, and an ideal clamp on the stage-1 node at 0.85 V left 17.8 mV. The row stays in
    ``signoff/pending`` until the preamplifier pair keeps its stage 1 out of saturation and its
    cascode and level-shift bias steady through overload, which needs the pair redrawn.
+
+Fix
+   The bias filters of the third lobe (above) keep the cascode and level-shift gates steady
+   through overload too. ``signoff sim signoff/jonto.toml overload --corner CORNER`` of commit
+   7d6bb42 with the extracted pair gave one pulse for each of 0.5, 1 and 2 pC and every 5 fC hit
+   at all four corners. After the pulse of 2 pC the discriminator input rises 3.35 mV at
+   typical, 2.50 at slow_hot, 4.02 at fast_cold and 2.20 at slow_cold, against about 8 mV for
+   thr = 3, and the preamplifier output dips 5.3 to 7.8 mV below rest. What is left is the
+   preamplifier's saturation, which a clamp in stage 1 addresses for 5 and 10 pC.
 
 Calibration
 -----------
