@@ -17,10 +17,10 @@ vrst rst_bench 0 pwl(0 0 5.810u 0 5.811u {vdd})
 rrst rst_bench rst_n 50
 crst rst_n 0 0.5p
 
-* Bench clock, 20 MHz
-* The clock starts six cycles before the reset release, because its edges cost about 40 % of the
-* run while the logic is held in reset and the chain does not see them.
-vclk clk_bench 0 pulse(0 {vdd} 5.5u 1n 1n 24n 50n)
+* Bench clock, 20 MHz, 70 cycles
+* The clock starts six cycles before the reset release and stops six cycles after done, because
+* its edges cost much of the run and the logic holds its outputs once done is high.
+vclk clk_bench 0 pulse(0 {vdd} 5.5u 1n 1n 24n 50n 70)
 rclk clk_bench clk 50
 cclk clk 0 0.5p
 

@@ -527,8 +527,10 @@ HOME, run as CI runs it, then read and simulated case by case.
      - Overload still gives a second pulse
      - 0.5, 1, 2, 5 and 10 pC each give a second pulse 140 to 590 ns after the first.
      - medium
-     - Open. A clamp in each loop, matched in the dummy and drawn, is the planned repair.
-     - ``overload_single_pulse``, listed in ``signoff/pending``
+     - For 0.5 to 2 pC, filters on the cascode and level-shift gate bias of both amplifiers
+       (see the macro review below, finding 2). 5 and 10 pC are open until the clamp in each
+       loop is built.
+     - ``overload_single_pulse`` at every corner
    * - 4
      - Noise rose when the dummy was matched
      - 1.09 fC at typical and 1.19 fC at slow_hot against 0.86 fC before. The dummy gives 48 % of
@@ -546,3 +548,116 @@ HOME, run as CI runs it, then read and simulated case by case.
      - Open. A Cd that follows the wire, or less supply gain in each preamplifier, is the planned
        repair. The row still holds at every corner.
      - ``supply_rejection``
+
+Review of the four-channel macro as built
+-----------------------------------------
+
+The macro (commit 624819e) was rebuilt from a clean clone with an empty HOME, run as CI runs it,
+then read and simulated case by case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI's time doubled with the macro
+     - ``.ci/run`` took 42.9 minutes wall and 238.6 CPU minutes on eight cores, against 30 and
+       120. The four ``quad`` decks took 95 CPU minutes, the calibration 50 and the faults 26.
+     - high
+     - The decks themselves were cut, each compared before and after at one corner (README, CI
+       section).
+     - the CPU time that ``.ci/run`` prints
+   * - 2
+     - The second pulse began in the linear range
+     - 300 and 400 fC gave a second pulse 110 to 140 ns after the first with the preamplifier
+       unclipped. After its negative lobe the bipolar pulse rose again to 1.0 to 1.3 % of its
+       peak.
+     - high
+     - The cascode and level-shift gates of both preamplifiers settled in 10 to 70 ns after the
+       kick of each pulse, a second slow mode beside RF CF. Each gate now takes its bias
+       through 51.5 kOhm (Design failures, "Third lobe of the bipolar pulse").
+     - ``third_lobe`` (``linearity.third_lobe_pct``) at every corner
+   * - 3
+     - The macro deck stopped on simultaneous hits
+     - 100 fC on all four channels at one instant and 5 fC on all four 1 us later stopped
+       ngspice with "Timestep too small" at 10.213 us at typical.
+     - high
+     - QUADFIX
+     - ``quad_function`` and ``quad.hits`` at every corner, with both patterns in the sequence
+   * - 4
+     - The four-channel logic had not been through the flow
+     - The flow routed ``jonto_cal`` alone, while the macro simulates ``jonto_quad_cal``.
+     - medium
+     - ``flow/run.sh`` takes ``jonto_quad_cal`` through the same flow and corners.
+     - FLOWROWS
+   * - 5
+     - The DAC's transfer curve judged nothing
+     - The ``dac`` deck solved 64 operating points at each corner for a curve that no row read.
+     - low
+     - DACFIX
+     - ``dac_dnl`` and ``dac_monotonic`` at every corner
+
+Review of the overload, dead-time and run-time plan
+---------------------------------------------------
+
+The plan's sections on overload recovery, the dead-time mode and the sign-off run time were read
+against the product specification before they were built. The reader worked cases by hand and
+ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The clamp had no headroom at slow_cold
+     - The stage-1 node rests at 0.754 V and rises about 0.1 V at 100 fC, while the PMOS cascode
+       leaves saturation at 0.90 V at 1.14 V, so a clamp with its onset at 130 to 250 fC reaches
+       1 mA only where its current source has starved.
+     - high
+     - Open, the clamp is not built yet. The plan lowers the stage-1 rest level by 0.15 to 0.25 V
+       first and asks the clamp's 1 mA below VDD - 0.24 V at every corner.
+     - not covered yet, listed in ``signoff/pending``
+   * - 2
+     - The clamp bounds the amplitude, not the charge that the shaper sees
+     - A 10 pC charge held at 250 mV for 10 to 20 ns counts as 300 to 450 fC behind the pole-zero
+       network, and a third lobe of 0.4 % then gives 9.0 mV against 7.95 mV for thr = 3.
+     - high
+     - The third lobe is at most 0.2 % of the peak at 100 fC at every corner (built). The clamp's
+       current of at least 1 mA is open with the clamp.
+     - ``third_lobe``; the 5 and 10 pC row is not built yet, listed in ``signoff/pending``
+   * - 3
+     - The run-time plan did not add up
+     - The ``quad`` decks took about 24 CPU minutes each against 10 in the plan, and new overload
+       rows as separate decks would add 18 to 45 CPU minutes.
+     - high
+     - The decks were cut and each bench's CPU minutes are recorded. The reset hold from a
+       measured settling time is open with the clamp.
+     - the CPU time that ``.ci/run`` prints
+   * - 4
+     - The clamp's leakage limit was too loose
+     - 0.1 uA at 40 mV is 6 % of 1/RF at 25 kOhm, which mistunes the pole-zero network at fast
+       process and 85 C.
+     - medium
+     - Open with the clamp: rest conductance under 1 % of 1/RF and under 0.2 uA at the 100 fC
+       swing, at fast process, 85 C and 1.14 V.
+     - not covered yet, listed in ``signoff/pending``
+   * - 5
+     - The dead time could mask the first hit after ``done``
+     - ``hold`` falls 600 ns before ``done``, the code steps by trim + thr, and a dead time of up
+       to 540 ns could start and outlast ``done``.
+     - medium
+     - Open, the dead-time mode is not built yet. The plan holds the block armed while ``done``
+       is low and makes ``done`` a channel input.
+     - not covered yet, listed in ``signoff/pending``
