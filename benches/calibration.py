@@ -2,6 +2,7 @@
 """Trim of the worst seeds at one corner"""
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
@@ -10,11 +11,62 @@ import jonto_measure as measure  # noqa: E402
 from jonto_spice import SimulationError, deck_body, environment, header_for_seed, simulate  # noqa: E402
 
 SEEDS = range(1, 31)
+SOLUTION = "solution.ic"
+NODESET = "nodeset.spice"
+IC_CARD = re.compile(r"^\.ic (v\([^)\s]+\)) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-def offset_of_seed(seed, folder, header, cells, body, root):
+def before_end(body, lines):
+    """A deck body with lines added just ahead of its .end card."""
+    end = body.rfind("\n.end")
+    if end < 0 or body[end + 1:].strip() != ".end":
+        raise SimulationError("the offset deck does not close with .end")
+    return body[:end + 1] + lines + body[end + 1:]
+
+
+def writing_body(body):
+    """The offset deck that also writes its last solution as initial conditions."""
+    return before_end(body, f".control\nwrnodev {SOLUTION}\n.endc\n")
+
+
+def nodeset_body(body):
+    """The offset deck that starts from a nodeset with Newton's method instead of gmin stepping."""
+    if body.count("option noopiter\n") != 1:
+        raise SimulationError("the offset deck does not skip direct Newton exactly once")
+    return before_end(body.replace("option noopiter\n", ""), f".include {NODESET}\n")
+
+
+def nodeset_from(path):
+    """.nodeset cards from the initial conditions that wrnodev writes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    cards = []
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_CARD.match(line)
+        if not match:
+            raise SimulationError(f"{path}: unreadable line {line.strip()}")
+        # Leave out nodes at 0 V, the resistors' thermal nodes for the most part, because Newton
+        # starts there anyway and each card costs parse time
+        if float(match.group(2)) != 0.0:
+            cards.append(f".nodeset {match.group(1)}={match.group(2)}")
+    if not cards:
+        raise SimulationError(f"{path} holds no node voltage other than 0")
+    return "\n".join(cards) + "\n"
+
+
+def offset_of_seed(seed, folder, header, cells, body, root, nodeset=None):
     """Signed pre-trim offset in mV and injection gain in kohm of one seed."""
-    figures = simulate(os.path.join(folder, f"offset_seed_{seed}"), "JONTO pre-trim offset", header_for_seed(header, seed), cells, body, root)
+    seed_folder = os.path.join(folder, f"offset_seed_{seed}")
+    if nodeset is not None:
+        os.makedirs(seed_folder, exist_ok=True)
+        with open(os.path.join(seed_folder, NODESET), "w") as handle:
+            handle.write(nodeset)
+    figures = simulate(seed_folder, "JONTO pre-trim offset", header_for_seed(header, seed), cells, body, root)
     for name in ("pretrim_signed_mv", "injection_kohm"):
         if name not in figures:
             raise SimulationError(f"the offset deck printed no {name} for seed {seed}")
@@ -80,9 +132,17 @@ def main():
     offset_body = deck_body(os.path.join(root, "benches", "offset.sp"), root)
     print(f"calibration: offset deck for seeds {SEEDS[0]} to {SEEDS[-1]} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
     # Run one ngspice at a time, because signoff already fills every core with benches
+    # The first seed's last solution is the nodeset of the others, so their operating points
+    # take Newton's method from a near solution instead of gmin stepping on the whole channel.
     results = {}
+    nodeset = None
     for seed in SEEDS:
-        results[seed] = offset_of_seed(seed, folder, header, cells, offset_body, root)
+        if nodeset is None:
+            results[seed] = offset_of_seed(seed, folder, header, cells, writing_body(offset_body), root)
+            nodeset = nodeset_from(os.path.join(folder, f"offset_seed_{seed}", SOLUTION))
+            later_body = nodeset_body(offset_body)
+        else:
+            results[seed] = offset_of_seed(seed, folder, header, cells, later_body, root, nodeset)
         print(f"calibration: seed {seed} {results[seed][0]:+.3f} mV", file=sys.stderr)
     offsets = {seed: result[0] for seed, result in results.items()}
     ranked = measure.rank_worst(offsets)

@@ -149,3 +149,55 @@ def test_worst_and_second_worst_in_both_orders():
     assert measure.rank_worst(reversed_offsets)[:2] == [12, 4]
     swapped = {4: 8.25, 9: 3.0, 12: -7.5, 20: -0.5}
     assert measure.rank_worst(swapped)[:2] == [4, 12]
+
+
+OFFSET_BODY = "vsup vdd 0 {vdd}\n.control\noption noopiter\ndc iinj -300n 300n 4n\n.endc\n\n.end"
+
+
+def test_first_seed_writes_its_solution_before_end():
+    body = calibration.writing_body(OFFSET_BODY)
+    assert body.endswith(f".control\nwrnodev {calibration.SOLUTION}\n.endc\n.end")
+    assert body.count("dc iinj") == 1
+
+
+def test_later_seeds_read_the_nodeset_and_try_newton():
+    body = calibration.nodeset_body(OFFSET_BODY)
+    assert "noopiter" not in body
+    assert body.endswith(f".include {calibration.NODESET}\n.end")
+
+
+def test_deck_without_end_fails():
+    with pytest.raises(calibration.SimulationError):
+        calibration.writing_body(OFFSET_BODY.replace(".end", ""))
+
+
+def test_deck_without_the_newton_skip_fails():
+    with pytest.raises(calibration.SimulationError):
+        calibration.nodeset_body(OFFSET_BODY.replace("option noopiter\n", ""))
+
+
+def test_nodeset_from_initial_conditions(tmp_path):
+    path = tmp_path / "solution.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: offset\n"
+                    ".ic v(iref) = 0.470927\n.ic v(xchan.xbias.xr0.dt) = 0\n.ic v(xchan.shp) = -3.2e-05\n")
+    cards = calibration.nodeset_from(str(path)).splitlines()
+    assert cards == [".nodeset v(iref)=0.470927", ".nodeset v(xchan.shp)=-3.2e-05"]
+
+
+def test_missing_solution_fails(tmp_path):
+    with pytest.raises(calibration.SimulationError):
+        calibration.nodeset_from(str(tmp_path / "solution.ic"))
+
+
+def test_garbled_solution_fails(tmp_path):
+    path = tmp_path / "solution.ic"
+    path.write_text(".ic v(iref) = 0.47\n.ic v(xchan.shp) = nan\n")
+    with pytest.raises(calibration.SimulationError):
+        calibration.nodeset_from(str(path))
+
+
+def test_solution_of_zeros_only_fails(tmp_path):
+    path = tmp_path / "solution.ic"
+    path.write_text("* Circuit: offset\n.ic v(iref) = 0\n")
+    with pytest.raises(calibration.SimulationError):
+        calibration.nodeset_from(str(path))
