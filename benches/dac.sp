@@ -1,4 +1,4 @@
-JONTO trim DAC at four codes
+JONTO trim DAC at four codes and over every code
 
 * Supply and bias
 vsup vdd 0 {vdd}
@@ -36,6 +36,9 @@ cdacn dacn 0 10f
 ctot tot 0 1p
 
 .control
+* Every operating point starts from scratch, and direct Newton never reached it in the runs
+* tried. Skipping the direct try leaves gmin stepping alone and halves the deck's time.
+option noopiter
 save dacp dacn vcm vdd
 
 * Solve codes 0, 31, 32 and 63 with search low and high
@@ -105,6 +108,17 @@ while number < 64
   let transfer[number] = 1000 * (v(dacp) - v(dacn))
   let number = number + 1
 end
+
+* Differential nonlinearity against the average step from code 0 to 63
+let lsb_mv = (transfer[63] - transfer[0]) / 63
+let steps = transfer[1,63] - transfer[0,62]
+let dnl = steps / lsb_mv - 1
+let dnl_max_lsb = vecmax(abs(dnl))
+let monotonic = 0
+if vecmin(steps) > 0
+  let monotonic = 1
+end
+print lsb_mv dnl_max_lsb monotonic
 
 * Write code and output in mV
 setplot new
