@@ -15,7 +15,7 @@ from jonto_spice import SimulationError, deck_body, environment, simulate  # noq
 
 DECKS = {
     "transfer": ("model_ac.sp", "JONTO block transfer functions"),
-    "dac": ("dac.sp", "JONTO trim DAC"),
+    "dac": ("model_dac.sp", "JONTO trim DAC step"),
     "discriminator": ("discriminator.sp", "JONTO discriminator"),
     "delay": ("model_delay.sp", "JONTO discriminator delay"),
     "pulse": ("model_pulse.sp", "JONTO small and large pulse"),

@@ -30,6 +30,9 @@ rhy1 0 hyst1 2k
 ctot tot 0 1p
 
 .control
+* Go straight to gmin stepping, because direct Newton never reached the channel's operating
+* point in the runs tried
+option noopiter
 save v(xchan.out_sig) v(xchan.out_dum) v(xchan.xshaper.o1p) v(xchan.xshaper.o1n) v(xchan.shp) v(xchan.shn) v(vdd)
 
 * Take the stage-1 output level with the summing nodes open, then closed

@@ -32,6 +32,9 @@ rhy1 0 hyst1 2k
 ctot tot 0 1p
 
 .control
+* Go straight to gmin stepping, because direct Newton never reached the channel's operating
+* point in the runs tried
+option noopiter
 save v(xchan.shp) v(xchan.shn)
 * Steps of at most 0.5 ns: against 0.2 ns the sensitivity moved by 0.04 % and the peaking time
 * by 0.16 ns at typical, and the run took 59 s there instead of 129 s
