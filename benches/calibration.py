@@ -25,8 +25,8 @@ def before_end(body, lines):
 
 
 def writing_body(body):
-    """The offset deck that also writes its last solution as initial conditions."""
-    return before_end(body, f".control\nwrnodev {SOLUTION}\n.endc\n")
+    """The offset deck that also writes the solution at the start of its sweep as initial conditions."""
+    return before_end(body, f".control\nalter iinj dc = -$&half\nop\nwrnodev {SOLUTION}\n.endc\n")
 
 
 def nodeset_body(body):
@@ -132,8 +132,10 @@ def main():
     offset_body = deck_body(os.path.join(root, "benches", "offset.sp"), root)
     print(f"calibration: offset deck for seeds {SEEDS[0]} to {SEEDS[-1]} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
     # Run one ngspice at a time, because signoff already fills every core with benches
-    # The first seed's last solution is the nodeset of the others, so their operating points
-    # take Newton's method from a near solution instead of gmin stepping on the whole channel.
+    # The first seed's solution at the start of the sweep is the nodeset of the others, so their
+    # operating points take Newton's method from a near solution instead of gmin stepping on the
+    # whole channel. A solution at the end of the sweep, where the comparator has flipped, sent
+    # half the seeds at the cold corners back to gmin stepping.
     results = {}
     nodeset = None
     for seed in SEEDS:

@@ -156,7 +156,7 @@ OFFSET_BODY = "vsup vdd 0 {vdd}\n.control\noption noopiter\ndc iinj -300n 300n 4
 
 def test_first_seed_writes_its_solution_before_end():
     body = calibration.writing_body(OFFSET_BODY)
-    assert body.endswith(f".control\nwrnodev {calibration.SOLUTION}\n.endc\n.end")
+    assert body.endswith(f".control\nalter iinj dc = -$&half\nop\nwrnodev {calibration.SOLUTION}\n.endc\n.end")
     assert body.count("dc iinj") == 1
 
 
