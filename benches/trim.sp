@@ -40,7 +40,7 @@ rhp1 0 hyst_pin1 50
 * Current into the stage-2 summing nodes
 * A triangle during reset finds the pre-trim flip point twice, once from each side, so the
 * comparator delay cancels in the mean. Its 25 mV either side at 50 mV/us holds the flips of
-* seeds 1 to 30 (10.4 mV at most). After done a slow ramp crosses the threshold. The
+* seeds 1 to 30 at every corner (10.9 mV at most). After done a slow ramp crosses the threshold. The
 * calibration command fills in the injection gain that the offset deck measured for this seed,
 * which only places the ramps.
 .param injection = {$INJECTION_KOHM * 1e3}
