@@ -19,14 +19,16 @@ cwire in 0 60p
 cpad in 0 1p
 
 * Reset over the offset sweep, released 11 ns after a clock edge
-vrst rst_n 0 pwl(0 0 2.611u 0 2.612u {vdd})
+vrst rst_bench 0 pwl(0 0 2.611u 0 2.612u {vdd})
+rrst rst_bench rst_n 50
+crst rst_n 0 0.5p
 
 * Bench clock, 20 MHz, 60 cycles
 * The clock starts one cycle before the reset release and stops one cycle after done, because
-* its edges cost most of the run and the logic adds thr to the trim as done rises. The clock
-* and reset pins have no pad RC, because its 25 ps pole forced picosecond steps at every clock
-* edge and only the logic's input bridge reads them.
-vclk clk 0 pulse(0 {vdd} 2.6u 1n 1n 24n 50n 60)
+* its edges cost most of the run and the logic adds thr to the trim as done rises.
+vclk clk_bench 0 pulse(0 {vdd} 2.6u 1n 1n 24n 50n 60)
+rclk clk_bench clk 50
+cclk clk 0 0.5p
 
 * Threshold 15 until the ramp is over, then 0 to probe DAC(trim); hysteresis 0
 vthr thr_bench 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
