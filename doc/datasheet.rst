@@ -140,14 +140,14 @@ Results
 
 Every figure in this section comes from one ``signoff run signoff/jonto.toml -j 6`` of commit
 637a17d on 2026-12-23, unless it names another run. That commit predates the tenth more stage-2
-gain and the merged pair netlist, so sensitivity, supply rejection and the pre-trim offsets are
-higher today. The README's results table gives every row from the CI run of commit 7745d04, and
-the four-channel macro section below gives the macro's rows from the same run. The preamplifier pair is simulated from its
+gain, the merged pair netlist and the filters on the cascode and level-shift gate bias of both
+preamplifiers (commit 9f9ef5a), so the sensitivity, supply rejection, noise, overload and
+pre-trim offsets differ today. The README's results table gives every row from the CI run of
+commit 8b76f63, which is the one to use. The preamplifier pair is simulated from its
 extracted layout (capacitance only) and every other block from its schematic. Rows marked model
 come from the channel model fitted at that corner in the same run, and the logic rows from Icarus
-and OpenROAD. The run ended ``SIGNOFF OPEN``: every row holds at every corner except
-``overload_single_pulse``, which stands in ``signoff/pending``, and the two stretch rows, which are
-printed and gate nothing. The plots on this page are drawn by ``tools/datasheet_plots.py``
+and OpenROAD. That run ended ``SIGNOFF OPEN`` with ``overload_single_pulse`` missed, a row that
+the bias filters have since met at every corner. The plots on this page are drawn by ``tools/datasheet_plots.py``
 (``make datasheet-plots``) from that run and from the model records of the same commit.
 
 .. list-table::

@@ -570,9 +570,10 @@ then read and simulated case by case.
      - ``.ci/run`` took 42.9 minutes wall and 238.6 CPU minutes on eight cores, against 30 and
        120. The four ``quad`` decks took 95 CPU minutes, the calibration 50 and the faults 26.
      - high
-     - The decks themselves were cut, each compared before and after at one corner (README, CI
-       section).
-     - the CPU time that ``.ci/run`` prints
+     - Partly. The calibration, model, DAC, channel and flow decks were cut, each compared
+       before and after at one corner (README, CI section). The run of commit 8b76f63 still took
+       160.2 CPU minutes, most of it in the ``quad`` decks, which are not cut yet.
+     - the CPU time that ``.ci/run`` prints, listed in ``signoff/pending`` as ``ci_cpu_time``
    * - 2
      - The second pulse began in the linear range
      - 300 and 400 fC gave a second pulse 110 to 140 ns after the first with the preamplifier
@@ -588,19 +589,24 @@ then read and simulated case by case.
      - 100 fC on all four channels at one instant and 5 fC on all four 1 us later stopped
        ngspice with "Timestep too small" at 10.213 us at typical.
      - high
-     - QUADFIX
-     - ``quad_function`` and ``quad.hits`` at every corner, with both patterns in the sequence
+     - Open. The stop comes when all four discriminators, ``tot`` inverters and SLVS drivers
+       switch in one time step, and it goes away without the drivers' pin inductance. A trial
+       deck with undamped driver decoupling and short steps over the 5 fC hits ran at three
+       corners but did not end at slow_cold (Design failures, "Macro stop on four simultaneous
+       hits").
+     - not covered yet, listed in ``signoff/pending`` as ``quad_simultaneous_hits``
    * - 4
      - The four-channel logic had not been through the flow
      - The flow routed ``jonto_cal`` alone, while the macro simulates ``jonto_quad_cal``.
      - medium
      - ``flow/run.sh`` takes ``jonto_quad_cal`` through the same flow and corners.
-     - FLOWROWS
+     - ``quad_flow_setup_slack``, ``quad_flow_hold_slack`` and ``quad_flow_violations``
    * - 5
      - The DAC's transfer curve judged nothing
      - The ``dac`` deck solved 64 operating points at each corner for a curve that no row read.
      - low
-     - DACFIX
+     - The deck keeps its 64 operating points, skips the direct Newton try at each, and prints
+       the largest DNL and whether every step rises.
      - ``dac_dnl`` and ``dac_monotonic`` at every corner
 
 Review of the overload, dead-time and run-time plan

@@ -351,6 +351,21 @@ Per-corner slack commands
    each corner from ``find_timing_paths -scenes``. Its figures match those of a separate session
    with the final database and SPEF loaded.
 
+Make overhead and a second thread
+   The flow ran stage by stage with two OpenROAD threads and took 88 CPU seconds for
+   ``jonto_cal``, of which the tools' own logs account for about 50 s. The rest is make, which
+   reads the platform's configuration again for every step. A second thread raised the CPU time
+   of the four-channel logic from 134 to 151 s and gave the same routes and slack. Each design is
+   now one make call on one thread that stops at the final report, and ``jonto_cal`` costs 67 s.
+
+Four-channel logic routing time
+   At the placement density of ``jonto_cal`` (0.60) the four-channel logic took 134 CPU seconds,
+   most of it in four detailed-routing passes that clear Metal2 spacing errors between
+   neighbouring cells and in pin access, which global and detailed routing each run once. At
+   0.40 it took 117 s and at 0.30 it took 123 s, with one added antenna repair pass. Every try
+   routed clean. The density is 0.40. Its slack is 8.28 ns (setup) and 0.116 ns (hold) at the
+   worst corner, with no route violation (``signoff sim signoff/jonto.toml flow``).
+
 Datasheet benches
 -----------------
 
@@ -402,6 +417,56 @@ CI beyond its 30 minutes
    channel deck at slow_cold stopped with "time reversal in Icarus Shim VPI": the logic's
    co-simulation had run ahead of a time point that ngspice then rejected
    (``signoff sim signoff/jonto.toml channel --corner slow_cold``). The 1 ns edges stay.
+
+Offset nodeset taken past the flip
+   The calibration's offset scan now gives seeds 2 to 30 the operating point of seed 1 as a
+   nodeset, so that only seed 1 runs gmin stepping. The first nodeset came from the end of seed
+   1's sweep, at +300 nA, where the comparator has flipped. From it Newton failed at -300 nA, and
+   10 of 29 seeds at fast_cold and 14 at slow_cold fell back to gmin stepping, so those scans
+   took 116 to 143 s. The nodeset now comes from an operating point at the sweep's start. The
+   scans take 76 to 78 s, and every offset is the same to six digits at all four corners.
+
+Coarse-then-fine offset sweep dropped
+   A 20 nA sweep followed by a 4 nA sweep over the flip's interval needs a second operating point
+   within 2 mV of the flip, where the comparator's gain is high. From the nodeset, 5 of 7 seeds
+   fell back to gmin stepping, taking up to 12 s a seed, and for seed 5 the 4 nA interval held no
+   flip. The single 4 nA sweep stays.
+
+Trim from the operating point read the shaper too early
+   The trim deck now starts from the operating point with the supply up instead of the reset
+   hold, which the ``channel`` bench keeps showing. At the operating point the logic's outputs
+   are low (code 0, hold and search low) and reach their reset levels 1 ns into the transient.
+   With the offset sweep starting at 0.1 us, the pre-trim reading of seed 14 at slow_hot was
+   -8.566 mV against -8.697 mV from the ramped deck. The deck waits 0.5 us, which gives
+   -8.6967 mV, and a 1 us wait gives the same. The co-simulation hang once seen at the start of
+   such a transient had the stack trace of the missing-logic hang above and did not recur in 17
+   trims from the operating point at all four corners.
+
+Clock pad RC removed and restored
+   Without the 50 Ohm and 0.5 pF on the clock and reset pins, the trim of seed 5 at typical kept
+   4,268 instead of 7,232 time points and took 32 s instead of 66 s with the same figures. The
+   specification asks every bench to feed its pins through a real source impedance, so the RC
+   stays in the trim, channel and macro decks.
+
+DAC curve by continuation
+   A DC sweep of a code voltage decoded by B sources needed gmin stepping at every code, because
+   off switches leave tree nodes with no DC path, and at slow_hot it stopped at code 11. A
+   transient stepping the code every 50 ns cost about as much as the 64 operating points and read
+   up to 1.7 uV off the DC curve. The deck keeps the 64 operating points and skips the direct
+   Newton try, which failed at every one of them: 94 instead of 221 iterations a point.
+
+Macro stop on four simultaneous hits (open)
+   100 fC on all four channels and 5 fC on all four 1 us later stopped ``quad`` at typical with
+   "Timestep too small" at 10.2132 us, 13.2 ns after the 5 fC, when all four discriminator inputs
+   stood at 13.6 mV. All four discriminators, their ``tot`` inverters and their SLVS drivers
+   switched in one time step. The log showed a singular matrix at rppd nodes and voltages beyond
+   vmax on other rppd instances. In trial decks started from the operating point the stop stayed
+   with the default solver instead of KLU, with ``itl4=100`` and with the logic's ``cmp`` bridge
+   inputs tied low, and it went away with the drivers' inputs disconnected, with one driver
+   alone, or without the vddo and vsso pin inductance. Undamped decoupling of 2 pF beside each
+   driver, with time steps held at 1 ns while the four discriminators switch, ran through at
+   typical, slow_hot and fast_cold, but had not ended after 30 minutes at slow_cold. The macro
+   deck therefore keeps its own sequence, and the pattern stands in ``signoff/pending``.
 
 Schematics
 ----------

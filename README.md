@@ -38,50 +38,51 @@ One channel:
 
 ## Results
 
-Every figure below comes from the CI run of commit 7745d04 on a clean clone (`.ci/run`, eight
-cores, 2026-12-24), at the four corners of the specification: typical (tt, 1.2 V, 27 C), slow_hot
-(ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C), with the
-resistor and capacitor corners following the transistors. The threshold error is the exception:
-that run could not open the calibration's logic (the Design failures page says why), so its
-figures come from `signoff sim signoff/jonto.toml calibration --corner CORNER` of commit c4c06b5,
-whose circuits are the same. In the Source column, "extracted pair" means transistors with the
-preamplifier pair from its extracted layout (capacitance only, parallel fingers merged) and every
-other block from its schematic, "schematic" a block bench without the pair, "model" the channel
-model fitted at that corner in the same run, and "Icarus" and "OpenROAD" the logic's own tools.
-`signoff` marks the transistor rows "on the schematic" because the other blocks are not drawn.
-The worst corner is named in parentheses. The datasheet in `doc/` gives every corner.
+Every figure below comes from the CI run of commit 8b76f63 on a clean clone (`.ci/run`, eight
+cores, empty HOME, 2026-12-24), at the four corners of the specification: typical (tt, 1.2 V,
+27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V,
+-20 C), with the resistor and capacitor corners following the transistors. In the Source column,
+"extracted pair" means transistors with the preamplifier pair from its extracted layout
+(capacitance only, parallel fingers merged) and every other block from its schematic,
+"schematic" a block bench without the pair, "model" the channel model fitted at that corner in
+the same run, and "Icarus" and "OpenROAD" the logic's own tools. `signoff` marks the transistor
+rows "on the schematic" because the other blocks are not drawn. The worst corner is named in
+parentheses.
 
 | Row | Source | Limit | Typical | Worst corner |
 |---|---|---|---|---|
-| Sensitivity at the shaper output (`pulse`) | extracted pair | 3 to 5 mV/fC | 3.89 mV/fC | 3.45 (slow_hot) and 4.26 mV/fC (fast_cold) |
-| Peaking time (`pulse`) | extracted pair | at most 25 ns | 19.0 ns | 22.3 ns (slow_hot) |
-| Linearity, 5 to 100 fC (`linearity`) | extracted pair | at most 3 % | 0.16 % | 0.91 % (slow_cold) |
+| Sensitivity at the shaper output (`pulse`) | extracted pair | 3 to 5 mV/fC | 3.88 mV/fC | 3.45 (slow_hot) and 4.22 mV/fC (fast_cold) |
+| Peaking time (`pulse`) | extracted pair | at most 25 ns | 18.6 ns | 22.0 ns (slow_hot) |
+| Linearity, 5 to 100 fC (`linearity`) | extracted pair | at most 3 % | 0.14 % | 0.80 % (slow_cold) |
+| Third lobe of the 100 fC pulse (`linearity`) | extracted pair | at most 0.2 % | 0.036 % | 0.045 % (fast_cold) |
 | Six charges, six ordered pulses (`linearity`) | extracted pair | 6 | 6 | typical only |
 | DAC span (`dac`) | schematic | at least 80 mV | 87.9 mV | 83.5 mV (slow_hot) |
-| Preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 92.2 deg | 91.9 deg (fast_cold) |
-| Dummy preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 93.4 deg | 92.2 deg (fast_cold) |
-| Shaper differential phase margin (`shaper_loop`) | schematic | at least 55 deg | 76.2 deg | 74.0 deg (fast_cold) |
-| Shaper CMFB phase margin (`shaper_loop`) | schematic | at least 55 deg | 64.7 deg | 61.9 deg (fast_cold) |
-| Threshold error after calibration, two worst of 30 seeds (`calibration`) | extracted pair | at most 3 mV | 0.49 mV | 1.15 mV (slow_hot) |
+| DAC largest DNL and monotonic (`dac`) | schematic | at most 0.5 LSB, 1 | 1.0e-6 LSB, 1 | 1.0e-6 LSB (typical), 1 |
+| Preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 93.4 deg | 93.4 deg (typical) |
+| Dummy preamplifier phase margin (`preamp_loop`) | extracted pair | at least 55 deg | 94.8 deg | 93.9 deg (fast_cold) |
+| Shaper differential phase margin (`shaper_loop`) | schematic | at least 55 deg | 76.3 deg | 74.0 deg (fast_cold) |
+| Shaper CMFB phase margin (`shaper_loop`) | schematic | at least 55 deg | 64.6 deg | 61.8 deg (fast_cold) |
+| Threshold error after calibration, two worst of 30 seeds (`calibration`) | extracted pair | at most 3 mV | 1.34 mV | 1.34 mV (typical) |
 | Reset release to `done` (`channel`) | extracted pair | at most 4 us | 2.89 us | 2.89 us (every corner) |
 | 5 fC and 100 fC after `done`, one pulse each (`channel`) | extracted pair | 2 | 2 | 2 (every corner) |
 | Idle supply current (`channel`) | extracted pair | at most 5 mA | 4.14 mA | typical only |
-| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | extracted pair | at most -6 dB | -26.1 dB | -8.5 dB (fast_cold) |
-| Margin to thr = 3 under 10 mV of ripple (`supply`) | extracted pair | at least 0 mV | 7.9 mV | 5.0 mV (fast_cold) |
+| Supply rejection, vdd to discriminator input, 1 to 100 MHz (`supply`) | extracted pair | at most -6 dB | -26.1 dB | -9.5 dB (fast_cold) |
+| Margin to thr = 3 under 10 mV of ripple (`supply`) | extracted pair | at least 0 mV | 7.9 mV | 5.4 mV (fast_cold) |
 | False pulses under that ripple (`supply`) | extracted pair | 0 | 0 | 0 (every corner) |
-| Dummy output against signal output at 100 fC (`coupling`) | extracted pair | at most 1 % | 0.33 % | 0.34 % (slow_hot) |
-| 0.5, 1 and 2 pC, one pulse each (`overload`) | extracted pair | 3 | 0 | 0 (every corner), missed |
+| Dummy output against signal output at 100 fC (`coupling`) | extracted pair | at most 1 % | 0.33 % | 0.33 % (slow_hot) |
+| 0.5, 1 and 2 pC, one pulse each (`overload`) | extracted pair | 3 | 3 | 3 (every corner) |
 | 5 fC 1 us after each large charge (`overload`) | extracted pair | 3 | 3 | 3 (every corner) |
-| Model sensitivity against the transistors (`model`) | model and extracted pair | at most 5 % | 1.48 % | 1.48 % (typical) |
-| Model sensitivity, own row (`model`) | model | 3 to 5 mV/fC | 3.83 mV/fC | 3.40 mV/fC (slow_hot) |
+| Model sensitivity against the transistors (`model`) | model and extracted pair | at most 5 % | 2.05 % | 2.19 % (fast_cold) |
+| Model sensitivity, own row (`model`) | model | 3 to 5 mV/fC | 3.80 mV/fC | 3.39 mV/fC (slow_hot) |
 | Failed checks and cases of the logic testbenches (`logic`) | Icarus | 0, at least 64 | 0, 128 | no corner |
 | Unknown outputs after reset (`logic`) | Icarus | 0 | 0 | no corner |
-| Setup and hold slack at slow and fast, 5 % derate (`flow`) | OpenROAD | at least 0 ns | 8.84 ns, 0.093 ns | no corner |
-| Detailed-route violations (`flow`) | OpenROAD | 0 | 0 | no corner |
-| Four-channel macro, channels with one SLVS pulse for each own charge and none other (`quad`) | extracted pairs | 4 | 4 | 4 (every corner) |
-| Macro reset release to `done` (`quad`) | extracted pairs | at most 4 us | 2.89 us | 2.89 us (every corner) |
-| Crosstalk of 100 fC to the other discriminator inputs (`quad`) | extracted pairs | at most 1 % | 0.037 % | 0.066 % (slow_cold) |
-| Pulses on the other channels after 2 pC on channel 1 (`quad`) | extracted pairs | 0 | 0 | 0 (every corner) |
+| Setup and hold slack of `jonto_cal` at slow and fast, 5 % derate (`flow`) | OpenROAD | at least 0 ns | 8.84 ns, 0.093 ns | no corner |
+| Setup and hold slack of `jonto_quad_cal` (`flow`) | OpenROAD | at least 0 ns | 8.28 ns, 0.116 ns | no corner |
+| Detailed-route violations of both (`flow`) | OpenROAD | 0 | 0, 0 | no corner |
+| Four-channel macro, channels with one SLVS pulse for each own charge and none other (`quad`) | extracted pairs | 4 | 4 | 4 at typical, fast_cold, slow_cold; no figure at slow_hot |
+| Macro reset release to `done` (`quad`) | extracted pairs | at most 4 us | 2.89 us | 2.89 us (three corners) |
+| Crosstalk of 100 fC to the other discriminator inputs (`quad`) | extracted pairs | at most 1 % | 0.038 % | 0.067 % (slow_cold) |
+| Pulses on the other channels after 2 pC on channel 1 (`quad`) | extracted pairs | 0 | 0 | 0 (three corners) |
 | Macro supply current, `vdda` and `vddo` (`quad`, reported) | extracted pairs | none | 16.6 mA, 8.77 mA | typical only |
 | SLVS differential output, both states, 99 and 101 Ohm (`slvs`) | schematic | 140 to 270 mV | 199 to 204 mV | 198.0 to 205.4 mV |
 | SLVS common mode (`slvs`) | schematic | 150 to 250 mV | 199 to 216 mV | 198.7 to 218.6 mV |
@@ -89,18 +90,21 @@ The worst corner is named in parentheses. The datasheet in `doc/` gives every co
 | SLVS pulse width against `tot`, 10 and 200 ns (`slvs`) | schematic | within 0.5 ns | -0.018 ns | -0.025 ns (fast_cold) |
 | Replica loop phase margin (`slvs_loop`) | schematic | at least 55 deg | 86.5 deg | 83.9 deg (fast_cold) |
 | Central bias mirror error, eight outputs (`quad_bias`) | schematic | within 2 % | 0.37 % | 0.78 % (fast_cold) |
-| Pre-trim offset, 30 seeds (`offset`, reported) | extracted pair | none | 10.37 mV largest | typical only |
-| Input noise, estimated from .noise (`noise`, stretch) | extracted pair | at most 0.6 fC | 1.09 fC | 1.19 fC (slow_hot), missed |
-| Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.39 ns | 9.97 ns (slow_hot), missed |
+| Pre-trim offset, 30 seeds (`offset`, reported) | extracted pair | none | 9.54 mV largest | typical only |
+| Input noise, estimated from .noise (`noise`, stretch) | extracted pair | at most 0.6 fC | 1.04 fC | 1.14 fC (slow_hot), missed |
+| Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.32 ns | 9.89 ns (slow_hot), missed |
 
-Every row holds at every corner except `overload_single_pulse`: each large charge gives a second
-pulse 140 to 320 ns after the first, from the preamplifier's recovery after saturation. That row
-and the two missed stretch rows stand in `signoff/pending`. The four planted faults were caught:
-`stage1_resistor_decimal` by `sensitivity`, `stage2_feedback_cap_copied` by `model_sensitivity`,
-`code_saturation_off_by_one` by `logic_failures` and `replica_mirror_two_units` by
-`slvs_vcm_max`. The macro's own rows and the driver and bias rows are the project's own. The
-macro's figures come from its four channels with their extracted pairs, the central bias, the
-four drivers and the logic, with every supply and ground pin through 1 nH and 0.2 Ohm.
+That run ended `SIGNOFF FAIL` for `jonto`: the `quad` deck at slow_hot had not finished after its
+30-minute time-out beside the other benches, so its four rows gave no figure there. Its time-out
+is now an hour, and this has not been run again on a clean clone. Every other row holds at every
+corner, including `overload_single_pulse`, which filters on the preamplifiers' cascode and
+level-shift gate bias met (the Design failures page gives the source of the third lobe and the
+fix). The four planted faults were caught: `stage1_resistor_decimal` by `sensitivity`,
+`stage2_feedback_cap_copied` by `model_sensitivity`, `code_saturation_off_by_one` by
+`logic_failures` and `replica_mirror_two_units` by `slvs_vcm_max`. The macro's own rows and the
+driver and bias rows are the project's own. The macro's figures come from its four channels with
+their extracted pairs, the central bias, the four drivers and the logic, with every supply and
+ground pin through 1 nH and 0.2 Ohm.
 
 `make records` of commit 637a17d gave the model's linearity from 5 to 100 fC in 1 fC steps
 (0.25 % at typical, 1.59 % at slow_cold) and its time walk at a 2 fC-equivalent threshold
@@ -114,10 +118,11 @@ cascodes and PMOS sources of the two amplifiers are split in halves and placed i
 centroid, with dummy fingers at the ends of the input row. Each row's tracks sit on mirrored
 levels with supply shields between them, and the inputs run outermost beside a grounded shield.
 RF, CF and Cd sit beside their amplifier. `signoff run signoff/preamp_pair.toml` in the CI run
-of commit 71d4316 passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
+of commit 8b76f63 passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
 capacitance extraction, `preamp_loop` at the four corners on the extracted pair (worst margin
-91.9 deg at fast_cold), and the planted layout fault `input_gate_on_dummy` caught by LVS. The
-cell is 464.8 x 422.4 um (196,339 um2).
+93.4 deg at typical), and the planted layout fault `input_gate_on_dummy` caught by LVS. The
+cell is 469.6 x 430.8 um (202,311 um2). The cascode and level-shift gates of each amplifier take
+their bias through a 51.5 kOhm rppd (RCF, RLF) beside RB.
 
 The crossings of the specification's ranges that the four corners leave out are run outside CI
 with `make crossings`. Their figures are on the Crossing runs page in `doc/`.
@@ -146,11 +151,10 @@ make test
 ```
 
 `.ci/run` does both from a clean build, prints `signoff/pending` and ends with the wall time and
-the CPU time of everything it ran. Its run on a clean clone of commit 7745d04, on eight cores with an
-empty HOME, took 1368 s of wall time and 119.4 CPU minutes, with `SIGNOFF PASS` for `preamp_pair`.
-In that run the calibration command could not open its logic (the Design failures page says why)
-and its eight trims failed at once, so a whole run with the trims, which take 60 to 80 s each
-alone, costs about ten CPU minutes more, near 130. Two longer jobs stay outside CI: `make records`
+the CPU time of everything it ran. Its run on a clean clone of commit 8b76f63, on eight cores with
+an empty HOME, took 2269 s of wall time and 160.2 CPU minutes, with `SIGNOFF PASS` for
+`preamp_pair` and `SIGNOFF FAIL` for `jonto`, from the `quad` time-out at slow_hot (see Results).
+Two longer jobs stay outside CI: `make records`
 fits the model at each corner and runs its linearity and walk records, and `make datasheet-plots`
 draws the datasheet's plots from those records and the last `signoff run signoff/jonto.toml`
 (`make slvs-plot` draws the macro's SLVS outputs alone).
@@ -158,7 +162,26 @@ draws the datasheet's plots from those records and the last `signoff run signoff
 ### CI time
 
 A whole `signoff run` must fit in 120 CPU minutes, so that CI ends within its time on a two-core
-machine. Four changes keep it there with the macro:
+machine. It does not yet. The CI run of commit 8b76f63 on a clean clone printed a wall time of
+2269 s and 160.2 CPU minutes (user 159.1, system 1.2), against 238.6 CPU minutes for commit
+624819e. The minutes of each bench below are the wall time of its run folders in that run, from
+the first to the last file, which is close to their CPU time because each ran on one core.
+
+| Bench | Minutes, four corners |
+|---|---|
+| `quad` | 61.8 for typical, fast_cold and slow_cold, plus 30 at slow_hot until its time-out |
+| `calibration` | 21.3 (50 before) |
+| `channel` | 5.5 (10.7 before) |
+| `linearity` | 4.3 |
+| `model` | 3.5 (12.3 before) |
+| `flow` | 3.3, with `jonto_quad_cal` |
+| `logic`, `overload`, `offset` | 2.9, 2.9, 2.8 |
+| `supply`, `coupling`, `noise`, `pulse`, `discriminator`, `dac` | 2.3, 1.7, 1.5, 1.4, 1.4, 1.3 (`dac` 7.0 before) |
+| the rest | 2.1 |
+| faults | 154 s of wall time for four faults |
+
+These cuts came with the same figures at the corner where each was compared (the Design failures
+page, section CI time):
 
 - Every bench simulates the drawn pair from `build/merged/preamp_pair.spice`. `make` extracts the
   pair with Magic on every build (`signoff extract`) and `tools/merge_fingers.py` gives the fingers
@@ -167,11 +190,20 @@ machine. Four changes keep it there with the macro:
   become 99 instances. `ng` is not used, because the kit's MOS wrapper scales fringe and junction
   terms with it.
 - The calibration and model commands run one ngspice at a time, since signoff already fills the
-  cores with benches.
-- The trim and macro decks stop their clock six cycles after `done`, and the decks with logic
-  use KLU with the simulator's usual step tolerance (`xtrtol=7`).
+  cores with benches. The offset scan gives seeds 2 to 30 the operating point of seed 1 as a
+  nodeset, and the trim deck starts from the operating point with the supply up, waits 0.5 us in
+  hold and runs its clock from one cycle before the release to one after `done`. The offsets of
+  all 30 seeds, the chosen seeds and the threshold errors were the same to the printed digits at
+  typical and slow_hot.
+- The trim, channel and macro decks stop their clock after `done`, and the decks with logic use
+  KLU with the simulator's usual step tolerance (`xtrtol=7`). The model bench takes the DAC's step
+  from three operating points, and the DAC and model decks skip the direct Newton try.
+- The flow runs each design as one make call on one thread up to the final report.
 - The macro's supplies are decoupled on chip, which stopped the pins' ringing after each edge.
-  With the step tolerance this halved the macro deck's time points.
+
+The `quad` decks are the part still to cut. Starting them from the operating point cut a trial
+deck at typical from 10,840 to 6,672 time points and 764 to 625 CPU s, but that deck did not end
+at slow_cold within 30 minutes, so it was not taken.
 
 The merged netlist against Magic's finger-by-finger one, each with
 `signoff sim signoff/jonto.toml BENCH --corner typical -j 1` (the finger-by-finger side from a copy
@@ -198,10 +230,11 @@ it at each corner from block decks on the same channel netlist (the transfer fun
 block in place, the DAC, the discriminator's trip points and delay) and from a 20 fC and a
 100 fC transistor pulse, and prints the model's sensitivity error against the transistors. The
 `logic` bench runs `jonto_cal` around the model in Icarus, one case or more for every trim code,
-and a reset test that fails on any unknown output. `flow/run.sh` takes `jonto_cal` through Yosys
-and the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on sg13g2_stdcell, times it at the slow
-and fast corners with a 5 % derate, and reads the slack and the router's violation count from
-the flow's own reports. The stock flow's `make lvs` fails as installed, so it is left out, and
+and a reset test that fails on any unknown output. `flow/run.sh` takes `jonto_cal`, and then the
+four-channel `jonto_quad_cal`, through Yosys and the stock OpenROAD-flow-scripts flow for
+ihp-sg13g2 on sg13g2_stdcell, times each at the slow and fast corners with a 5 % derate, and reads
+the slack and the router's violation count from the flow's own reports
+(`flow/read_reports.py`). The flow stops at the final report and writes no GDS. The stock flow's `make lvs` fails as installed, so it is left out, and
 the routed logic has no LVS. The flow times `rst_n` as an input from the clock's domain, because
 the logic does not synchronise its release.
 
@@ -292,8 +325,10 @@ chip.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its figure and reason. The overload
-row is missed, and its four attempts are recorded on the Design failures page in `doc/`. The two
-stretch rows, `input_noise` and `time_walk`, are printed by every run and gate nothing. The
-four-channel logic has not been through the OpenROAD flow, which times `jonto_cal` alone. The
-macro's driver and central bias are schematics, and the macro has no layout of its own yet.
+`signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
+that is not built yet. The two stretch rows, `input_noise` and `time_walk`, are printed by every
+run and gate nothing. The macro's sequence does not yet carry simultaneous hits on all four
+channels, because that pattern stops the simulator (the Design failures page says what is known).
+The clamp in both preamplifiers, the 5 and 10 pC overload row and the dead-time mode are not built
+yet. One whole CI run still takes more than 120 CPU minutes. The macro's driver and central bias
+are schematics, and the macro has no layout of its own yet.
