@@ -468,6 +468,13 @@ Macro stop on four simultaneous hits (open)
    typical, slow_hot and fast_cold, but had not ended after 30 minutes at slow_cold. The macro
    deck therefore keeps its own sequence, and the pattern stands in ``signoff/pending``.
 
+Macro deck past its time-out at slow_hot
+   In the CI run of commit 8b76f63, with the preamplifiers' bias filters in, the ``quad`` deck at
+   slow_hot had not ended after its 30-minute time-out, while typical took 17 minutes, slow_cold
+   16 and fast_cold 29 beside the other benches (624819e: 25, 23, 27 and 20 at slow_hot). The
+   deck writes no progress, so where the time went is not known. Its time-out is now an hour,
+   which has not been run on a clean clone yet.
+
 Schematics
 ----------
 
