@@ -472,8 +472,12 @@ Macro deck past its time-out at slow_hot
    In the CI run of commit 8b76f63, with the preamplifiers' bias filters in, the ``quad`` deck at
    slow_hot had not ended after its 30-minute time-out, while typical took 17 minutes, slow_cold
    16 and fast_cold 29 beside the other benches (624819e: 25, 23, 27 and 20 at slow_hot). The
-   deck writes no progress, so where the time went is not known. Its time-out is now an hour,
-   which has not been run on a clean clone yet.
+   deck writes no progress. Alone, the same deck reached 6 us in 170 s, and a copy that stopped
+   and resumed every 0.1 us reached 7.0 us in under 4 minutes but had not passed 7.1 us after
+   7 minutes. That is the third bit of the four searches, where the discriminators decide at
+   small overdrive with the hysteresis off while their ``tot`` outputs drive the SLVS drivers
+   and the 1 nH pins. A crawl of short time steps there fits, but it was not confirmed. Its
+   time-out is now an hour, which has not been run on a clean clone, and it may not be enough.
 
 Schematics
 ----------
