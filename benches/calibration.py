@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Trim of the worst seeds at one corner"""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import sys
@@ -73,6 +76,59 @@ def offset_of_seed(seed, folder, header, cells, body, root, nodeset=None):
     return figures["pretrim_signed_mv"], figures["injection_kohm"]
 
 
+def offset_scan(folder, header, cells, offset_body, root):
+    """Pre-trim offset and injection gain of every seed, one ngspice at a time."""
+    print(f"calibration: offset deck for seeds {SEEDS[0]} to {SEEDS[-1]} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
+    # The first seed's solution at the start of the sweep is the nodeset of the others, so their
+    # operating points take Newton's method from a near solution instead of gmin stepping on the
+    # whole channel. A solution at the end of the sweep, where the comparator has flipped, sent
+    # half the seeds at the cold corners back to gmin stepping.
+    results = {}
+    nodeset = None
+    for seed in SEEDS:
+        if nodeset is None:
+            results[seed] = offset_of_seed(seed, folder, header, cells, writing_body(offset_body), root)
+            nodeset = nodeset_from(os.path.join(folder, f"offset_seed_{seed}", SOLUTION))
+            later_body = nodeset_body(offset_body)
+        else:
+            results[seed] = offset_of_seed(seed, folder, header, cells, later_body, root, nodeset)
+        print(f"calibration: seed {seed} {results[seed][0]:+.3f} mV", file=sys.stderr)
+    return results
+
+
+def scan_key(header, cells, offset_body):
+    """Digest of everything that the scan simulates, the same for both samples of a corner."""
+    lines = header_for_seed(header, 0).splitlines()
+    corner = "\n".join(line for line in lines if not line.startswith("*"))
+    return hashlib.sha256("\0".join((corner, cells, offset_body)).encode()).hexdigest()[:16]
+
+
+def shared_scan(folder, header, cells, offset_body, scan):
+    """Offsets of every seed, scanned by the first sample of a corner and read by the second.
+
+    Both samples of a corner draw the same 30 seeds, so the scan runs once. The store sits beside
+    the run folders and is named by a digest of the corner, netlist and deck, and a lock makes the
+    second sample wait for the first one's scan.
+    """
+    store = os.path.join(os.path.dirname(os.path.abspath(folder)), f"offset_scan_{scan_key(header, cells, offset_body)}.json")
+    with open(store + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(store):
+            with open(store) as handle:
+                saved = json.load(handle)
+            results = {int(seed): (float(offset), float(gain)) for seed, (offset, gain) in saved.items()}
+            if sorted(results) != list(SEEDS):
+                raise SimulationError(f"{store} does not hold seeds {SEEDS[0]} to {SEEDS[-1]}")
+            print(f"calibration: offsets of seeds {SEEDS[0]} to {SEEDS[-1]} read from {store}", file=sys.stderr)
+            return results
+        results = scan()
+        partial = store + ".part"
+        with open(partial, "w") as handle:
+            json.dump({str(seed): list(result) for seed, result in results.items()}, handle)
+        os.replace(partial, store)
+        return results
+
+
 def single_window(time, flag, name):
     starts = measure.crossings(time, flag, 0.5, "rise")
     ends = measure.crossings(time, flag, 0.5, "fall")
@@ -130,22 +186,8 @@ def main():
 
     # Pre-trim offset of every seed at this corner
     offset_body = deck_body(os.path.join(root, "benches", "offset.sp"), root)
-    print(f"calibration: offset deck for seeds {SEEDS[0]} to {SEEDS[-1]} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
-    # Run one ngspice at a time, because signoff already fills every core with benches
-    # The first seed's solution at the start of the sweep is the nodeset of the others, so their
-    # operating points take Newton's method from a near solution instead of gmin stepping on the
-    # whole channel. A solution at the end of the sweep, where the comparator has flipped, sent
-    # half the seeds at the cold corners back to gmin stepping.
-    results = {}
-    nodeset = None
-    for seed in SEEDS:
-        if nodeset is None:
-            results[seed] = offset_of_seed(seed, folder, header, cells, writing_body(offset_body), root)
-            nodeset = nodeset_from(os.path.join(folder, f"offset_seed_{seed}", SOLUTION))
-            later_body = nodeset_body(offset_body)
-        else:
-            results[seed] = offset_of_seed(seed, folder, header, cells, later_body, root, nodeset)
-        print(f"calibration: seed {seed} {results[seed][0]:+.3f} mV", file=sys.stderr)
+    results = shared_scan(folder, header, cells, offset_body,
+                          lambda: offset_scan(folder, header, cells, offset_body, root))
     offsets = {seed: result[0] for seed, result in results.items()}
     ranked = measure.rank_worst(offsets)
     seed = ranked[sample - 1]

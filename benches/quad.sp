@@ -8,10 +8,14 @@ xquad in0 in1 in2 in3 iref clk rst_n thr0 thr1 thr2 thr3 hyst_pin0 hyst_pin1
 + tot0 tot1 tot2 tot3 out_p0 out_n0 out_p1 out_n1 out_p2 out_n2 out_p3 out_n3 done
 + vdda vss vss_pre0 vss_pre1 vss_pre2 vss_pre3 vddd vssd vddo vsso jonto_quad
 
-* Supplies with their ramp
-vsup_a sup_a 0 pwl(0 0 1u {vdd})
-vsup_d sup_d 0 pwl(0 0 1u {vdd})
-vsup_o sup_o 0 pwl(0 0 1u {vdd})
+* Supplies
+* The run starts from the operating point with the supplies up, where the wires already sit at
+* their level; the channel bench keeps the supply ramp and the full reset hold. The logic's outputs
+* are low there and reach their reset levels 1 ns later, so the release waits 0.5 us for the
+* shapers to settle in hold.
+vsup_a sup_a 0 {vdd}
+vsup_d sup_d 0 {vdd}
+vsup_o sup_o 0 {vdd}
 
 * Pin impedance, 0.2 Ohm and 1 nH on every supply and ground pin
 rp_vdda sup_a pa_vdda 0.2
@@ -38,15 +42,15 @@ lp_pre3 pa_pre3 0 1n
 * Reference current from the analog supply
 iref sup_a iref 20u
 
-* Reset held 3 RF (60 pF + CF) after the supply settles, released between clock edges
-vrst rst_bench 0 pwl(0 0 5.810u 0 5.811u {vdd})
+* Reset over the settling, released 10 ns after a clock edge
+vrst rst_bench 0 pwl(0 0 0.510u 0 0.511u {vdd})
 rrst rst_bench rst_n 50
 crst rst_n 0 0.5p
 
-* Bench clock, 20 MHz, 70 cycles
-* The clock starts six cycles before the release and stops six cycles after done, because its
+* Bench clock, 20 MHz, 61 cycles
+* The clock starts one cycle before the release and stops one cycle after done, because its
 * edges cost much of the run and the logic holds its outputs once done is high.
-vclk clk_bench 0 pulse(0 {vdd} 5.5u 1n 1n 24n 50n 70)
+vclk clk_bench 0 pulse(0 {vdd} 0.45u 1n 1n 24n 50n 61)
 rclk clk_bench clk 50
 cclk clk 0 0.5p
 
@@ -71,11 +75,13 @@ cpad3 in3 0 1p
 
 * Charges after done
 * 100 fC on channel 1 alone, then 100 fC on channel 3 with 5 fC on channel 0 at the same
-* instant, then 20 fC on channel 2 alone, then 2 pC on channel 1.
-iin0 inj0 0 pwl(0 0 10.2u 0 10.201u 2u 10.205u 0)
-iin1 inj1 0 pwl(0 0 9.2u 0 9.201u 40u 9.205u 0 11.8u 0 11.801u 800u 11.805u 0)
-iin2 inj2 0 pwl(0 0 11.0u 0 11.001u 8u 11.005u 0)
-iin3 inj3 0 pwl(0 0 10.2u 0 10.201u 40u 10.205u 0)
+* instant, then 20 fC on channel 2 alone, then 100 fC on all four at one instant, then 5 fC on
+* all four at one instant, then 2 pC on channel 1.
+iin0 inj0 0 pwl(0 0 4.9u 0 4.901u 2u 4.905u 0 6.5u 0 6.501u 40u 6.505u 0 7.5u 0 7.501u 2u 7.505u 0)
+iin1 inj1 0 pwl(0 0 3.9u 0 3.901u 40u 3.905u 0 6.5u 0 6.501u 40u 6.505u 0 7.5u 0 7.501u 2u 7.505u 0
++ 8.3u 0 8.301u 800u 8.305u 0)
+iin2 inj2 0 pwl(0 0 5.7u 0 5.701u 8u 5.705u 0 6.5u 0 6.501u 40u 6.505u 0 7.5u 0 7.501u 2u 7.505u 0)
+iin3 inj3 0 pwl(0 0 4.9u 0 4.901u 40u 4.905u 0 6.5u 0 6.501u 40u 6.505u 0 7.5u 0 7.501u 2u 7.505u 0)
 vmeas0 in0 inj0 0
 vmeas1 in1 inj1 0
 vmeas2 in2 inj2 0
@@ -103,7 +109,10 @@ con3 out_n3 0 2p
 * KLU factors this netlist in about half the time of the default solver. The logic's code models
 * lower the time-step tolerance to 1 unless xtrtol sets it, which gave the channel deck half again
 * as many time points; 7 is the simulator's usual tolerance.
-.option klu xtrtol=7
+* The DAC trees leave nodes behind off switches with no DC path, and the kit's resistor and MOS
+* models add internal nodes that went singular there, after which the time step collapsed at
+* clock edges. rshunt puts 10 GOhm from every node to ground, a leakage of 0.1 nA/V.
+.option klu xtrtol=7 rshunt=1e10
 
 .control
 set wr_singlescale
@@ -112,7 +121,7 @@ save v(rst_n) v(done) v(out_p0) v(out_n0) v(out_p1) v(out_n1) v(out_p2) v(out_n2
 + v(xquad.xchan0.shp) v(xquad.xchan0.shn) v(xquad.xchan1.shp) v(xquad.xchan1.shn)
 + v(xquad.xchan2.shp) v(xquad.xchan2.shn) v(xquad.xchan3.shp) v(xquad.xchan3.shn)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vsup_a) i(vsup_o)
-tran 1n 13u 0 5n
+tran 1n 9.5u 0 5n
 let rst_n = v(rst_n)
 let done = v(done)
 let vod0 = v(out_p0) - v(out_n0)

@@ -605,10 +605,12 @@ Macro results
 These figures come from the CI run of commit 7745d04 on a clean clone (``.ci/run``, eight cores).
 The ``quad`` deck simulates the whole macro with its logic at each corner: the four channels with
 their extracted pairs, the central bias, the four drivers and the decoupling, with every supply
-and ground pin through 1 nH and 0.2 Ohm and 100 Ohm with 2 pF on each SLVS pair. After the supply
-ramp, the reset hold and the four searches, it puts 100 fC on channel 1 alone, then 100 fC on
-channel 3 at the instant of 5 fC on channel 0, then 20 fC on channel 2 alone, then 2 pC on
-channel 1. The driver and bias rows come from their own decks on the schematics.
+and ground pin through 1 nH and 0.2 Ohm and 100 Ohm with 2 pF on each SLVS pair. From the
+operating point with the supplies up, a 0.5 us reset and the four searches, it puts 100 fC on
+channel 1 alone, then 100 fC on channel 3 at the instant of 5 fC on channel 0, then 20 fC on
+channel 2 alone, then 100 fC on all four channels at one instant, then 5 fC on all four at one
+instant, then 2 pC on channel 1. The ``channel`` bench keeps the supply ramp and the full reset
+hold. The driver and bias rows come from their own decks on the schematics.
 
 .. list-table::
    :header-rows: 1

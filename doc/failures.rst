@@ -426,6 +426,16 @@ Offset nodeset taken past the flip
    took 116 to 143 s. The nodeset now comes from an operating point at the sweep's start. The
    scans take 76 to 78 s, and every offset is the same to six digits at all four corners.
 
+One offset scan for both samples of a corner
+   Both calibration samples of a corner draw the same 30 seeds, and each ran the whole offset
+   scan before its trim: in the CI run of commit 8b76f63 the scan took about 90 s of each
+   sample's 160. The first sample to reach the scan now writes its offsets to a file beside the
+   run folders, named by a digest of the corner's header, the netlist and the offset deck, and
+   holds a file lock while it scans; the other sample waits on the lock and reads the file.
+   ``signoff sim signoff/jonto.toml calibration --corner typical -j 2`` took 143 CPU s for both
+   samples, trimmed seeds 14 and 17, and gave a largest threshold error of 1.338 mV, which that CI
+   run printed as 1.34 mV.
+
 Coarse-then-fine offset sweep dropped
    A 20 nA sweep followed by a 4 nA sweep over the flip's interval needs a second operating point
    within 2 mV of the flip, where the comparator's gain is high. From the nodeset, 5 of 7 seeds
@@ -455,29 +465,56 @@ DAC curve by continuation
    up to 1.7 uV off the DC curve. The deck keeps the 64 operating points and skips the direct
    Newton try, which failed at every one of them: 94 instead of 221 iterations a point.
 
-Macro stop on four simultaneous hits (open)
-   100 fC on all four channels and 5 fC on all four 1 us later stopped ``quad`` at typical with
-   "Timestep too small" at 10.2132 us, 13.2 ns after the 5 fC, when all four discriminator inputs
-   stood at 13.6 mV. All four discriminators, their ``tot`` inverters and their SLVS drivers
-   switched in one time step. The log showed a singular matrix at rppd nodes and voltages beyond
-   vmax on other rppd instances. In trial decks started from the operating point the stop stayed
-   with the default solver instead of KLU, with ``itl4=100`` and with the logic's ``cmp`` bridge
-   inputs tied low, and it went away with the drivers' inputs disconnected, with one driver
-   alone, or without the vddo and vsso pin inductance. Undamped decoupling of 2 pF beside each
-   driver, with time steps held at 1 ns while the four discriminators switch, ran through at
-   typical, slow_hot and fast_cold, but had not ended after 30 minutes at slow_cold. The macro
-   deck therefore keeps its own sequence, and the pattern stands in ``signoff/pending``.
+Macro deck stalled at slow_hot and stopped on simultaneous hits
+   In the CI run of commit 8b76f63 the ``quad`` deck at slow_hot had not ended after 30 minutes,
+   and ``signoff sim signoff/jonto.toml quad --corner slow_hot`` of commit f1c159f alone had not
+   ended after an hour. Copies of that deck that printed ``rusage`` every 0.1 us showed the cause:
+   from about 6.0 us, during the 16 settling cycles with nothing switching but the clock, each
+   0.1 us took 5,400 to 7,100 Newton iterations for about 220 accepted time points, against about
+   340 iterations for 140 points in a healthy stretch, and the time step after each clock-edge
+   corner fell to 3e-16 s. Which stretch went bad moved with any change to the time points (the
+   same deck with more stop points ran through 6.52 us at four iterations a point), so it was
+   numerical and not the circuit. Starting the deck from the operating point gave the reason in
+   its log: "singular matrix" at the internal nodes of the trim DAC's string resistors and of its
+   switches, beside the models' vmax warnings on the same resistors, then "Timestep too small"
+   at 1.276 us at typical and 1.326 us at fast_cold, on a falling clock edge. The DAC trees leave
+   nodes behind off switches with no DC path, and 1,820 string resistors add two internal nodes
+   each. 100 fC on all four channels stopped the same way at slow_cold, 44 ns after the charge,
+   as the four pulses ended together.
 
-Macro deck past its time-out at slow_hot
-   In the CI run of commit 8b76f63, with the preamplifiers' bias filters in, the ``quad`` deck at
-   slow_hot had not ended after its 30-minute time-out, while typical took 17 minutes, slow_cold
-   16 and fast_cold 29 beside the other benches (624819e: 25, 23, 27 and 20 at slow_hot). The
-   deck writes no progress. Alone, the same deck reached 6 us in 170 s, and a copy that stopped
-   and resumed every 0.1 us reached 7.0 us in under 4 minutes but had not passed 7.1 us after
-   7 minutes. That is the third bit of the four searches, where the discriminators decide at
-   small overdrive with the hysteresis off while their ``tot`` outputs drive the SLVS drivers
-   and the 1 nH pins. A crawl of short time steps there fits, but it was not confirmed. Its
-   time-out is now an hour, which has not been run on a clean clone, and it may not be enough.
+   ``.option rshunt`` gives every node, internal ones included, a path to ground. With 1e12 Ohm
+   the deck with its supply ramp ran at all four corners (729, 797, 783 and 794 s, eight decks
+   side by side), but started from the operating point its operating point failed at fast_cold
+   after source stepping, and the four simultaneous 100 fC hits still stopped it at slow_cold.
+   With 1e10 Ohm (0.1 nA/V) the operating point at fast_cold converged by gmin stepping and the
+   deck below ran at every corner. Against the ramp deck at typical it moved no figure: ``hits``
+   4, ``done_us`` 2.894, ``crosstalk_pct`` 0.03754 against 0.03762, ``idd_a_ma`` 16.67 against
+   16.64, ``idd_o_ma`` 8.773.
+
+   The macro deck now starts from the operating point with the supplies up, releases its reset
+   after 0.5 us, stops its clock one cycle after ``done``, and carries 100 fC on all four channels
+   at one instant and 5 fC on all four 1 us later before its 2 pC. The runs of this deck, each with
+   ``signoff sim signoff/jonto.toml quad --corner CORNER -j 1`` beside the three others and one
+   calibration run, on eight cores:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wall time
+        - Figures
+      * - typical
+        - 427 s
+        - ``hits`` 4, ``done_us`` 2.894, ``crosstalk_pct`` 0.03754, ``overload_false_pulses`` 0, ``idd_a_ma`` 16.67, ``idd_o_ma`` 8.773
+      * - slow_hot
+        - 504 s
+        - ``hits`` 4, ``done_us`` 2.894, ``crosstalk_pct`` 0.03879, ``overload_false_pulses`` 0
+      * - fast_cold
+        - 473 s
+        - ``hits`` 4, ``done_us`` 2.893, ``crosstalk_pct`` 0.04398, ``overload_false_pulses`` 0
+      * - slow_cold
+        - 516 s
+        - ``hits`` 4, ``done_us`` 2.893, ``crosstalk_pct`` 0.0667, ``overload_false_pulses`` 0
 
 Schematics
 ----------

@@ -201,3 +201,47 @@ def test_solution_of_zeros_only_fails(tmp_path):
     path.write_text("* Circuit: offset\n.ic v(iref) = 0\n")
     with pytest.raises(calibration.SimulationError):
         calibration.nodeset_from(str(path))
+
+
+HEADER_ONE = "* typical sample 1\n.option seed=1 reltol=1e-4\n.temp 27\n"
+HEADER_TWO = "* typical sample 2\n.option seed=2 reltol=1e-4\n.temp 27\n"
+HEADER_HOT = "* slow_hot sample 1\n.option seed=1 reltol=1e-4\n.temp 85\n"
+
+
+def counting_scan(calls):
+    """A scan that records each call and gives seed n an offset of n mV."""
+    def scan():
+        calls.append(1)
+        return {seed: (float(seed), 20.0) for seed in calibration.SEEDS}
+    return scan
+
+
+def test_second_sample_reads_the_first_samples_scan(tmp_path):
+    calls = []
+    first = calibration.shared_scan(str(tmp_path / "typical_sample_1"), HEADER_ONE, "cells", "deck", counting_scan(calls))
+    second = calibration.shared_scan(str(tmp_path / "typical_sample_2"), HEADER_TWO, "cells", "deck", counting_scan(calls))
+    assert len(calls) == 1
+    assert first == second
+    assert second[30] == (30.0, 20.0)
+
+
+def test_other_corner_or_netlist_scans_again(tmp_path):
+    calls = []
+    calibration.shared_scan(str(tmp_path / "typical_sample_1"), HEADER_ONE, "cells", "deck", counting_scan(calls))
+    calibration.shared_scan(str(tmp_path / "slow_hot_sample_1"), HEADER_HOT, "cells", "deck", counting_scan(calls))
+    calibration.shared_scan(str(tmp_path / "typical_sample_2"), HEADER_TWO, "other cells", "deck", counting_scan(calls))
+    assert len(calls) == 3
+
+
+def test_store_without_every_seed_fails(tmp_path):
+    key = calibration.scan_key(HEADER_ONE, "cells", "deck")
+    (tmp_path / f"offset_scan_{key}.json").write_text('{"1": [1.0, 20.0]}')
+    with pytest.raises(calibration.SimulationError):
+        calibration.shared_scan(str(tmp_path / "typical_sample_2"), HEADER_TWO, "cells", "deck", counting_scan([]))
+
+
+def test_garbled_store_fails(tmp_path):
+    key = calibration.scan_key(HEADER_ONE, "cells", "deck")
+    (tmp_path / f"offset_scan_{key}.json").write_text('{"1": [1.0')
+    with pytest.raises(ValueError):
+        calibration.shared_scan(str(tmp_path / "typical_sample_2"), HEADER_TWO, "cells", "deck", counting_scan([]))

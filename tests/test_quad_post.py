@@ -6,11 +6,13 @@ import pytest
 from helpers import run_post, triangle
 
 STEP_S = 2e-9
-END_S = 13e-6
-RELEASE_S = 5.811e-6
-DONE_S = 8.711e-6
-# Charges of the deck: (channel, charge, start)
-CHARGES = [(1, 100e-15, 9.2e-6), (3, 100e-15, 10.2e-6), (0, 5e-15, 10.2e-6), (2, 20e-15, 11.0e-6), (1, 2e-12, 11.8e-6)]
+END_S = 9.5e-6
+RELEASE_S = 0.511e-6
+DONE_S = 3.411e-6
+# Charges of the deck: (channel, charge, start), with 100 fC and then 5 fC on all four at one instant
+CHARGES = [(1, 100e-15, 3.9e-6), (3, 100e-15, 4.9e-6), (0, 5e-15, 4.9e-6), (2, 20e-15, 5.7e-6)] \
+    + [(channel, 100e-15, 6.5e-6) for channel in range(4)] + [(channel, 5e-15, 7.5e-6) for channel in range(4)] \
+    + [(1, 2e-12, 8.3e-6)]
 # One SLVS pulse for each charge, starting 20 ns after it
 PULSES = {channel: [(start + 20e-9, start + 20e-9 + width) for c, charge, start in CHARGES if c == channel
                     for width in [100e-9 if charge < 1e-12 else 400e-9]] for channel in range(4)}
@@ -33,10 +35,10 @@ def write_wave(folder, pulses=None, bumps=None, aggressor_tail=False, drop=None,
             # Shaper output: a 100 mV bipolar-free triangle on the aggressor, bumps on the victims
             level = 0.01 * channel
             if channel == 1:
-                level += triangle(time, 9.2e-6, 20e-9, 60e-9, 0.1)
-                if aggressor_tail and time > 9.3e-6:
+                level += triangle(time, 3.9e-6, 20e-9, 60e-9, 0.1)
+                if aggressor_tail and time > 4.0e-6:
                     level += 0.005
-            level += triangle(time, 9.21e-6, 30e-9, 60e-9, bumps.get(channel, 0.0))
+            level += triangle(time, 3.91e-6, 30e-9, 60e-9, bumps.get(channel, 0.0))
             row[f"vd{channel}"] = level
             current = 0.0
             for c, charge, start in CHARGES:
@@ -76,7 +78,7 @@ def test_worst_victim_in_either_order(tmp_path, bumps):
 
 def test_stray_pulse_costs_a_hit(tmp_path):
     pulses = dict(PULSES)
-    pulses[0] = PULSES[0] + [(9.25e-6, 9.3e-6)]
+    pulses[0] = PULSES[0] + [(3.95e-6, 4.0e-6)]
     write_wave(tmp_path, pulses=pulses)
     code, figures = run(tmp_path)
     assert code == 0, figures
@@ -92,10 +94,23 @@ def test_missing_pulse_costs_a_hit(tmp_path):
     assert figures["hits"] == 3
 
 
+@pytest.mark.parametrize("channel, edited", [
+    (0, [pulse for pulse in PULSES[0] if not 6.5e-6 <= pulse[0] < 7.5e-6]),
+    (2, PULSES[2] + [(7.8e-6, 7.85e-6)]),
+], ids=["missing_in_simultaneous_100fc", "second_in_simultaneous_5fc"])
+def test_simultaneous_hits_are_counted_on_each_channel(tmp_path, channel, edited):
+    pulses = dict(PULSES)
+    pulses[channel] = edited
+    write_wave(tmp_path, pulses=pulses)
+    code, figures = run(tmp_path)
+    assert code == 0, figures
+    assert figures["hits"] == 3
+
+
 def test_overload_aftermath_on_the_aggressor_is_not_a_false_pulse(tmp_path):
     pulses = dict(PULSES)
-    pulses[1] = PULSES[1] + [(12.4e-6, 12.5e-6)]
-    pulses[3] = PULSES[3] + [(12.0e-6, 12.1e-6)]
+    pulses[1] = PULSES[1] + [(8.9e-6, 9.0e-6)]
+    pulses[3] = PULSES[3] + [(8.5e-6, 8.6e-6)]
     write_wave(tmp_path, pulses=pulses)
     code, figures = run(tmp_path)
     assert code == 0, figures
