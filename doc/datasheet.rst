@@ -143,7 +143,7 @@ Every figure in this section comes from one ``signoff run signoff/jonto.toml -j 
 gain, the merged pair netlist and the filters on the cascode and level-shift gate bias of both
 preamplifiers (commit 9f9ef5a), so the sensitivity, supply rejection, noise, overload and
 pre-trim offsets differ today. The README's results table gives every row from the CI run of
-commit 8b76f63, which is the one to use. The preamplifier pair is simulated from its
+commit 3f66277, which is the one to use. The preamplifier pair is simulated from its
 extracted layout (capacitance only) and every other block from its schematic. Rows marked model
 come from the channel model fitted at that corner in the same run, and the logic rows from Icarus
 and OpenROAD. That run ended ``SIGNOFF OPEN`` with ``overload_single_pulse`` missed, a row that
@@ -602,7 +602,7 @@ series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
 Macro results
 ~~~~~~~~~~~~~
 
-These figures come from the CI run of commit 7745d04 on a clean clone (``.ci/run``, eight cores).
+These figures come from the CI run of commit 3f66277 on a clean clone (``.ci/run``, eight cores).
 The ``quad`` deck simulates the whole macro with its logic at each corner: the four channels with
 their extracted pairs, the central bias, the four drivers and the decoupling, with every supply
 and ground pin through 1 nH and 0.2 Ohm and 100 Ohm with 2 pF on each SLVS pair. From the
@@ -632,14 +632,14 @@ hold. The driver and bias rows come from their own decks on the schematics.
      - at most 4
      - 2.894
      - 2.894
-     - 2.894
-     - 2.894
+     - 2.893
+     - 2.893
    * - Crosstalk of 100 fC to the other discriminator inputs, % (``quad``)
      - at most 1
-     - 0.037
      - 0.038
-     - 0.043
-     - 0.066
+     - 0.039
+     - 0.044
+     - 0.067
    * - Pulses on channels 0, 2 and 3 after 2 pC on channel 1 (``quad``)
      - 0
      - 0
@@ -648,10 +648,10 @@ hold. The driver and bias rows come from their own decks on the schematics.
      - 0
    * - ``vdda`` and ``vddo`` current at rest, mA (``quad``, reported)
      - none
-     - 16.64, 8.77
-     - 16.07, 8.68
-     - 17.42, 8.86
-     - 15.50, 8.70
+     - 16.67, 8.77
+     - 16.12, 8.68
+     - 17.45, 8.86
+     - 15.55, 8.69
    * - SLVS differential output, smallest and largest, mV (``slvs``)
      - 140 to 270
      - 199.4, 204.0

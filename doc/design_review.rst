@@ -570,10 +570,11 @@ then read and simulated case by case.
      - ``.ci/run`` took 42.9 minutes wall and 238.6 CPU minutes on eight cores, against 30 and
        120. The four ``quad`` decks took 95 CPU minutes, the calibration 50 and the faults 26.
      - high
-     - Partly. The calibration, model, DAC, channel and flow decks were cut, each compared
-       before and after at one corner (README, CI section). The run of commit 8b76f63 still took
-       160.2 CPU minutes, most of it in the ``quad`` decks, which are not cut yet.
-     - the CPU time that ``.ci/run`` prints, listed in ``signoff/pending`` as ``ci_cpu_time``
+     - The calibration, model, DAC, channel, flow and ``quad`` decks were cut, each compared
+       before and after at one corner (README, CI section), and the two calibration samples of a
+       corner share one offset scan. The CI run of commit 3f66277 on a clean clone printed 78.0
+       CPU minutes and 863 s of wall time on eight cores.
+     - the CPU time and wall time that ``.ci/run`` prints, from the run of commit 3f66277
    * - 2
      - The second pulse began in the linear range
      - 300 and 400 fC gave a second pulse 110 to 140 ns after the first with the preamplifier
@@ -589,12 +590,13 @@ then read and simulated case by case.
      - 100 fC on all four channels at one instant and 5 fC on all four 1 us later stopped
        ngspice with "Timestep too small" at 10.213 us at typical.
      - high
-     - Open. The stop comes when all four discriminators, ``tot`` inverters and SLVS drivers
-       switch in one time step, and it goes away without the drivers' pin inductance. A trial
-       deck with undamped driver decoupling and short steps over the 5 fC hits ran at three
-       corners but did not end at slow_cold (Design failures, "Macro stop on four simultaneous
-       hits").
-     - not covered yet, listed in ``signoff/pending`` as ``quad_simultaneous_hits``
+     - Nodes of the trim DAC's trees and internal nodes of the kit's resistor and switch models
+       had no DC path and went singular, after which the time step collapsed. The deck puts
+       10 GOhm from every node to ground (``rshunt``), which moved no figure at typical, and
+       starts from the operating point (Design failures, "Macro deck stalled at slow_hot and
+       stopped on simultaneous hits").
+     - ``quad_function`` with 100 fC and then 5 fC on all four channels at one instant, at every
+       corner in the CI run of commit 3f66277
    * - 4
      - The four-channel logic had not been through the flow
      - The flow routed ``jonto_cal`` alone, while the macro simulates ``jonto_quad_cal``.
@@ -648,8 +650,9 @@ ran no simulation.
      - The ``quad`` decks took about 24 CPU minutes each against 10 in the plan, and new overload
        rows as separate decks would add 18 to 45 CPU minutes.
      - high
-     - The decks were cut and each bench's CPU minutes are recorded. The reset hold from a
-       measured settling time is open with the clamp.
+     - The decks were cut and each bench's CPU minutes are recorded (README, CI section): the
+       ``quad`` decks took 7 to 8.5 minutes each in the CI run of commit 3f66277. The reset hold
+       from a measured settling time is open with the clamp.
      - the CPU time that ``.ci/run`` prints
    * - 4
      - The clamp's leakage limit was too loose

@@ -38,7 +38,7 @@ One channel:
 
 ## Results
 
-Every figure below comes from the CI run of commit 8b76f63 on a clean clone (`.ci/run`, eight
+Every figure below comes from the CI run of commit 3f66277 on a clean clone (`.ci/run`, eight
 cores, empty HOME, 2026-12-24), at the four corners of the specification: typical (tt, 1.2 V,
 27 C), slow_hot (ss, 1.14 V, 85 C), fast_cold (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V,
 -20 C), with the resistor and capacitor corners following the transistors. In the Source column,
@@ -79,11 +79,11 @@ parentheses.
 | Setup and hold slack of `jonto_cal` at slow and fast, 5 % derate (`flow`) | OpenROAD | at least 0 ns | 8.84 ns, 0.093 ns | no corner |
 | Setup and hold slack of `jonto_quad_cal` (`flow`) | OpenROAD | at least 0 ns | 8.28 ns, 0.116 ns | no corner |
 | Detailed-route violations of both (`flow`) | OpenROAD | 0 | 0, 0 | no corner |
-| Four-channel macro, channels with one SLVS pulse for each own charge and none other (`quad`) | extracted pairs | 4 | 4 | 4 at typical, fast_cold, slow_cold; no figure at slow_hot |
-| Macro reset release to `done` (`quad`) | extracted pairs | at most 4 us | 2.89 us | 2.89 us (three corners) |
+| Four-channel macro, channels with one SLVS pulse for each own charge and none other, simultaneous hits on all four included (`quad`) | extracted pairs | 4 | 4 | 4 (every corner) |
+| Macro reset release to `done` (`quad`) | extracted pairs | at most 4 us | 2.89 us | 2.89 us (every corner) |
 | Crosstalk of 100 fC to the other discriminator inputs (`quad`) | extracted pairs | at most 1 % | 0.038 % | 0.067 % (slow_cold) |
-| Pulses on the other channels after 2 pC on channel 1 (`quad`) | extracted pairs | 0 | 0 | 0 (three corners) |
-| Macro supply current, `vdda` and `vddo` (`quad`, reported) | extracted pairs | none | 16.6 mA, 8.77 mA | typical only |
+| Pulses on the other channels after 2 pC on channel 1 (`quad`) | extracted pairs | 0 | 0 | 0 (every corner) |
+| Macro supply current, `vdda` and `vddo` (`quad`, reported) | extracted pairs | none | 16.7 mA, 8.77 mA | typical only |
 | SLVS differential output, both states, 99 and 101 Ohm (`slvs`) | schematic | 140 to 270 mV | 199 to 204 mV | 198.0 to 205.4 mV |
 | SLVS common mode (`slvs`) | schematic | 150 to 250 mV | 199 to 216 mV | 198.7 to 218.6 mV |
 | SLVS 20 to 80 % edge (`slvs`) | schematic | at most 1 ns | 0.36 ns | 0.43 ns (slow_cold) |
@@ -94,12 +94,9 @@ parentheses.
 | Input noise, estimated from .noise (`noise`, stretch) | extracted pair | at most 0.6 fC | 1.04 fC | 1.14 fC (slow_hot), missed |
 | Time walk, 5 to 100 fC (`linearity`, stretch) | extracted pair | at most 8 ns | 8.32 ns | 9.89 ns (slow_hot), missed |
 
-That run ended `SIGNOFF FAIL` for `jonto`: the `quad` deck at slow_hot had not finished after its
-30-minute time-out beside the other benches, so its four rows gave no figure there. Its time-out
-is now an hour, and this has not been run again on a clean clone. Every other row holds at every
-corner, including `overload_single_pulse`, which filters on the preamplifiers' cascode and
-level-shift gate bias met (the Design failures page gives the source of the third lobe and the
-fix). The four planted faults were caught: `stage1_resistor_decimal` by `sensitivity`,
+That run ended `SIGNOFF PASS` for `jonto` and for `preamp_pair`. Every row holds at every corner,
+including `overload_single_pulse`, which filters on the preamplifiers' cascode and level-shift gate
+bias met (the Design failures page gives the source of the third lobe and the fix). The four planted faults were caught: `stage1_resistor_decimal` by `sensitivity`,
 `stage2_feedback_cap_copied` by `model_sensitivity`, `code_saturation_off_by_one` by
 `logic_failures` and `replica_mirror_two_units` by `slvs_vcm_max`. The macro's own rows and the
 driver and bias rows are the project's own. The macro's figures come from its four channels with
@@ -118,7 +115,7 @@ cascodes and PMOS sources of the two amplifiers are split in halves and placed i
 centroid, with dummy fingers at the ends of the input row. Each row's tracks sit on mirrored
 levels with supply shields between them, and the inputs run outermost beside a grounded shield.
 RF, CF and Cd sit beside their amplifier. `signoff run signoff/preamp_pair.toml` in the CI run
-of commit 8b76f63 passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
+of commit 3f66277 passed: zero DRC errors in the kit's deck, LVS match against `xschem/preamp_pair.sch`,
 capacitance extraction, `preamp_loop` at the four corners on the extracted pair (worst margin
 93.4 deg at typical), and the planted layout fault `input_gate_on_dummy` caught by LVS. The
 cell is 469.6 x 430.8 um (202,311 um2). The cascode and level-shift gates of each amplifier take
@@ -151,9 +148,9 @@ make test
 ```
 
 `.ci/run` does both from a clean build, prints `signoff/pending` and ends with the wall time and
-the CPU time of everything it ran. Its run on a clean clone of commit 8b76f63, on eight cores with
-an empty HOME, took 2269 s of wall time and 160.2 CPU minutes, with `SIGNOFF PASS` for
-`preamp_pair` and `SIGNOFF FAIL` for `jonto`, from the `quad` time-out at slow_hot (see Results).
+the CPU time of everything it ran. Its run on a clean clone of commit 3f66277, on eight cores with
+an empty HOME, took 863 s of wall time and 78.0 CPU minutes, with `SIGNOFF PASS` for `jonto` and
+for `preamp_pair`.
 Two longer jobs stay outside CI: `make records`
 fits the model at each corner and runs its linearity and walk records, and `make datasheet-plots`
 draws the datasheet's plots from those records and the last `signoff run signoff/jonto.toml`
@@ -161,24 +158,25 @@ draws the datasheet's plots from those records and the last `signoff run signoff
 
 ### CI time
 
-A whole `signoff run` must fit in 120 CPU minutes, so that CI ends within its time on a two-core
-machine. It does not yet. The CI run of commit 8b76f63 on a clean clone printed a wall time of
-2269 s and 160.2 CPU minutes (user 159.1, system 1.2), against 238.6 CPU minutes for commit
-624819e. The minutes of each bench below are the wall time of its run folders in that run, from
-the first to the last file, which is close to their CPU time because each ran on one core.
+A whole `.ci/run` must fit in 120 CPU minutes and 30 minutes of wall time on eight cores, so that
+CI ends within its time on a two-core machine. The CI run of commit 3f66277 on a clean clone printed
+a wall time of 863 s and 78.0 CPU minutes (user 77.2, system 0.9), against 160.2 CPU minutes and
+2269 s for commit 8b76f63 and 238.6 CPU minutes for commit 624819e. The minutes of each bench
+below are the wall time of its run folders in that run, under full load, from the first to the
+last file that the run wrote (the link to the logic's co-simulation image reads as the time of
+its build and is left out). That is close to their CPU time because each ran on one core, except that the second
+calibration sample of a corner waits on the first one's offset scan.
 
 | Bench | Minutes, four corners |
 |---|---|
-| `quad` | 61.8 for typical, fast_cold and slow_cold, plus 30 at slow_hot until its time-out |
-| `calibration` | 21.3 (50 before) |
-| `channel` | 5.5 (10.7 before) |
-| `linearity` | 4.3 |
-| `model` | 3.5 (12.3 before) |
-| `flow` | 3.3, with `jonto_quad_cal` |
-| `logic`, `overload`, `offset` | 2.9, 2.9, 2.8 |
-| `supply`, `coupling`, `noise`, `pulse`, `discriminator`, `dac` | 2.3, 1.7, 1.5, 1.4, 1.4, 1.3 (`dac` 7.0 before) |
-| the rest | 2.1 |
-| faults | 154 s of wall time for four faults |
+| `quad` | 31.6: 7.1 at typical, 8.3 at slow_hot, 7.7 at fast_cold, 8.5 at slow_cold |
+| `calibration` | 15.6, of which the scans took 4.4 and the eight trims 6.9; the rest is the second samples waiting on the scans |
+| `channel`, `linearity` | 4.2, 4.1 |
+| `model`, `flow`, `offset`, `overload`, `logic` | 2.7, 2.5, 2.2, 2.0, 1.8 |
+| `supply`, `pulse`, `dac`, `coupling`, `noise`, `discriminator` | 1.5, 1.4, 1.2, 1.1, 1.0, 0.9 |
+| the rest | 1.8 |
+| sum | 75.6 |
+| faults | 112 s of wall time for four faults |
 
 These cuts came with the same figures at the corner where each was compared (the Design failures
 page, section CI time):
@@ -200,10 +198,18 @@ page, section CI time):
   from three operating points, and the DAC and model decks skip the direct Newton try.
 - The flow runs each design as one make call on one thread up to the final report.
 - The macro's supplies are decoupled on chip, which stopped the pins' ringing after each edge.
-
-The `quad` decks are the part still to cut. Starting them from the operating point cut a trial
-deck at typical from 10,840 to 6,672 time points and 764 to 625 CPU s, but that deck did not end
-at slow_cold within 30 minutes, so it was not taken.
+- The macro deck starts from its operating point with the supplies up, holds its reset for 0.5 us
+  and runs its clock from one cycle before the release to one after `done`, with 10 GOhm from
+  every node to ground (`rshunt`), which the deck needs to run at all (the Design failures page,
+  section CI time). Against the deck with the supply ramp and the full reset hold at typical it
+  gave the same `hits` (4) and `done_us` (2.894), `crosstalk_pct` 0.03754 against 0.03762 and
+  `idd_a_ma` 16.67 against 16.64. In the CI run above each of its decks took 7 to 8.5 minutes.
+  The README of commit 8b76f63 gave 61.8 minutes for its three decks that ended, but that count
+  started at the link to the co-simulation image, whose time is that of the build, so it also
+  held each deck's wait to start.
+- The two calibration samples of a corner share one offset scan: the first writes the 30 offsets
+  to a file beside the run folders and the second reads them. At typical the samples trimmed the
+  same seeds, 14 and 17, with the same largest threshold error, 1.338 mV.
 
 The merged netlist against Magic's finger-by-finger one, each with
 `signoff sim signoff/jonto.toml BENCH --corner typical -j 1` (the finger-by-finger side from a copy
@@ -327,8 +333,6 @@ chip.
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, and every part
 that is not built yet. The two stretch rows, `input_noise` and `time_walk`, are printed by every
-run and gate nothing. The macro's sequence does not yet carry simultaneous hits on all four
-channels, because that pattern stops the simulator (the Design failures page says what is known).
-The clamp in both preamplifiers, the 5 and 10 pC overload row and the dead-time mode are not built
-yet. One whole CI run still takes more than 120 CPU minutes. The macro's driver and central bias
+run and gate nothing. The clamp in both preamplifiers, the 5 and 10 pC overload row and the
+dead-time mode are not built yet. The macro's driver and central bias
 are schematics, and the macro has no layout of its own yet.
