@@ -108,7 +108,8 @@ def shared_scan(folder, header, cells, offset_body, scan):
 
     Both samples of a corner draw the same 30 seeds, so the scan runs once. The store sits beside
     the run folders and is named by a digest of the corner, netlist and deck, and a lock makes the
-    second sample wait for the first one's scan.
+    second sample wait for the first one's scan. signoff clears its spec folder before each run,
+    so a store never outlives the run that wrote it.
     """
     store = os.path.join(os.path.dirname(os.path.abspath(folder)), f"offset_scan_{scan_key(header, cells, offset_body)}.json")
     with open(store + ".lock", "w") as lock:

@@ -76,29 +76,13 @@ def test_worst_victim_in_either_order(tmp_path, bumps):
     assert figures["crosstalk_pct"] == pytest.approx(0.8, rel=0.02)
 
 
-def test_stray_pulse_costs_a_hit(tmp_path):
-    pulses = dict(PULSES)
-    pulses[0] = PULSES[0] + [(3.95e-6, 4.0e-6)]
-    write_wave(tmp_path, pulses=pulses)
-    code, figures = run(tmp_path)
-    assert code == 0, figures
-    assert figures["hits"] == 3
-
-
-def test_missing_pulse_costs_a_hit(tmp_path):
-    pulses = dict(PULSES)
-    pulses[2] = []
-    write_wave(tmp_path, pulses=pulses)
-    code, figures = run(tmp_path)
-    assert code == 0, figures
-    assert figures["hits"] == 3
-
-
 @pytest.mark.parametrize("channel, edited", [
+    (0, PULSES[0] + [(3.95e-6, 4.0e-6)]),
+    (2, []),
     (0, [pulse for pulse in PULSES[0] if not 6.5e-6 <= pulse[0] < 7.5e-6]),
     (2, PULSES[2] + [(7.8e-6, 7.85e-6)]),
-], ids=["missing_in_simultaneous_100fc", "second_in_simultaneous_5fc"])
-def test_simultaneous_hits_are_counted_on_each_channel(tmp_path, channel, edited):
+], ids=["stray_pulse", "missing_pulses", "missing_in_simultaneous_100fc", "second_in_simultaneous_5fc"])
+def test_wrong_pulses_on_one_channel_cost_a_hit(tmp_path, channel, edited):
     pulses = dict(PULSES)
     pulses[channel] = edited
     write_wave(tmp_path, pulses=pulses)
