@@ -47,7 +47,12 @@ Ports
        the supply has settled, because the wire node reaches its operating point only through RF.
    * - ``thr[3:0]``
      - input
-     - threshold above the trimmed offset, in DAC codes of 2 VDD/860 (2.79 mV at 1.2 V)
+     - threshold above the trimmed offset, in DAC codes of 2 VDD/860 (2.79 mV at 1.2 V). The
+       input noise, and not only the trimmed offset, sets the lowest usable threshold: the noise
+       row's 1.04 fC rms at 3.88 mV/fC (extracted pair, typical, CI run of commit 3f66277 in the
+       README's results table) is about 4.0 mV rms at the discriminator input, so ``thr`` = 3
+       (8.4 mV) lies about two noise sigmas above the baseline and the channel fires on its own
+       noise there. The transient benches are noiseless and do not show these pulses.
    * - ``hyst_pin[1:0]``
      - input
      - hysteresis setting, applied once ``done`` is high
@@ -594,9 +599,9 @@ pin therefore stays near 100 mV and the high pin near 300 mV at every corner, al
 switches' on-resistance moves by a factor of 1.6.
 
 Each preamplifier pair returns to its own ground pin (``vss_pre0`` to ``vss_pre3``), because a
-millivolt between the on-chip ground and the detector's ground puts 0.06 fC into each 60 pF
-wire. The discriminators' output inverters sit on ``vddd`` and ``vssd`` and the drivers on
-``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors damped by a
+millivolt between the on-chip ground and the detector's ground puts 60 fC (0.06 pC) into
+each 60 pF wire. The discriminators' output inverters sit on ``vddd`` and ``vssd`` and the
+drivers on ``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors damped by a
 series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
 
 Macro results

@@ -263,7 +263,7 @@ drivers on `vddo` and `vsso`, so a channel in overload does not move the other w
 | `in0` to `in3` | input | four wires, 60 pF each, returning to the detector's ground |
 | `iref` | input | 20 uA reference current, sunk into the chip |
 | `clk`, `rst_n` | input | as for the channel, shared by the four channels |
-| `thr[3:0]`, `hyst_pin[1:0]` | input | shared by the four channels |
+| `thr[3:0]`, `hyst_pin[1:0]` | input | shared by the four channels; the channel's `thr[3:0]` row gives the lowest usable threshold |
 | `tot0` to `tot3` | output | CMOS time-over-threshold pulses on `vddd`, 1 pF each |
 | `out_p0` to `out_p3`, `out_n0` to `out_n3` | output | SLVS-400, `out_p` above `out_n` while `tot` is high, into 100 Ohm at the receiver and 2 pF a pin |
 | `done` | output | high once all four trims are loaded |
@@ -280,7 +280,7 @@ drivers on `vddo` and `vsso`, so a channel in overload does not move the other w
 | `iref` | input | 20 uA reference current, sunk into the chip |
 | `clk` | input | 20 MHz clock |
 | `rst_n` | input | asynchronous reset, active low, held at least 3 RF (60 pF + CF) = 4.6 us after the supply settles |
-| `thr[3:0]` | input | threshold above the trimmed offset, in DAC codes of 2 VDD/860 (2.79 mV at 1.2 V) |
+| `thr[3:0]` | input | threshold above the trimmed offset, in DAC codes of 2 VDD/860 (2.79 mV at 1.2 V). The input noise, and not only the trimmed offset, sets the lowest usable threshold: the noise row's 1.04 fC rms at 3.88 mV/fC (extracted pair, typical, CI run of commit 3f66277) is about 4.0 mV rms at the discriminator input, so `thr` = 3 (8.4 mV) lies about two noise sigmas above the baseline and the channel fires on its own noise there. The transient benches are noiseless and do not show these pulses. |
 | `hyst_pin[1:0]` | input | hysteresis setting, applied once `done` is high |
 | `tot` | output | time-over-threshold pulse |
 | `done` | output | high once the trim code is loaded |
