@@ -601,8 +601,8 @@ switches' on-resistance moves by a factor of 1.6.
 Each preamplifier pair returns to its own ground pin (``vss_pre0`` to ``vss_pre3``), because a
 millivolt between the on-chip ground and the detector's ground puts 60 fC (0.06 pC) into
 each 60 pF wire. The discriminators' output inverters sit on ``vddd`` and ``vssd`` and the
-drivers on ``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors damped by a
-series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
+drivers on ``vddo`` and ``vsso``. Each supply pair is decoupled on chip with MIM capacitors
+damped by a series rsil (60 pF on ``vdda``, 30 pF on ``vddo``, 15 pF on ``vddd``).
 
 Macro results
 ~~~~~~~~~~~~~
